@@ -1,0 +1,1 @@
+"""Measurement code for habsram16: strike pulses, ngspice runs, searches and aging."""

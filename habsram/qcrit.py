@@ -1,0 +1,194 @@
+"""Critical charge benches: python3 -m habsram.qcrit fresh|aging.
+
+Run by signoff as command benches. Each Qcrit step is one ngspice process, with the corner's
+header from $SIGNOFF_HEADER, in its own file under $SIGNOFF_DIR. Figures go to standard output
+as `name = number`; a failed run exits non-zero.
+"""
+
+import argparse
+import os
+import sys
+
+from . import aging, ngspice, pulse, search
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FEMTO = 1e-15
+PICO = 1e-12
+
+# Bracket in fC: the low end must hold and the high end flip (doubled up to the cap).
+LOW_FC = 0.25
+HIGH_FC = 8.0
+CAP_FC = 256.0
+STRIKE_START = 100 * PICO
+
+
+class Strike:
+    """One cell, one stored state, one struck node, one set of aged pull-ups."""
+
+    def __init__(self, netlist, stored_one, struck, other, aged=(), shift=aging.SHIFT_V):
+        self.netlist = netlist
+        self.stored_one = stored_one
+        self.struck = struck
+        self.other = other
+        self.aged = tuple(aged)
+        self.shift = shift
+
+    def deck(self, header, vdd, charge, tau):
+        stop = STRIKE_START + 15 * tau + 1.5e-9
+        step = min(tau / 20, 5 * PICO)
+        source = pulse.pwl(pulse.strike_points(charge, tau, start=STRIKE_START))
+        control = ["set num_threads=1"]
+        control += aging.age_lines(self.aged, self.shift)
+        control += [
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"meas tran struck_end find v({self.struck}) at={stop - 10 * step:.4e}",
+            f"meas tran other_end find v({self.other}) at={stop - 10 * step:.4e}",
+            'echo "struck_final = $&struck_end"',
+            'echo "other_final = $&other_end"',
+        ]
+        return "\n".join(
+            [
+                "* critical charge strike",
+                f".include {header}",
+                self.netlist,
+                f"istrike {self.struck} 0 {source}",
+                f".ic v({self.struck})={vdd:.4f} v({self.other})=0",
+                ".control",
+                *control,
+                ".endc",
+                ".end",
+                "",
+            ]
+        )
+
+    def flips(self, header, vdd, folder, name, charge, tau):
+        log = ngspice.run(self.deck(header, vdd, charge, tau), folder, name)
+        values = ngspice.measures(log, ["struck_final", "other_final"])
+        struck, other = values["struck_final"], values["other_final"]
+        # Only a settled latch decides; anything in between is an error, never a hold.
+        if abs(struck - other) < 0.5 * vdd:
+            raise ngspice.SimulationError(
+                f"{name}: undecided after the strike ({struck:.3f} V against {other:.3f} V)"
+            )
+        return struck < other
+
+
+def critical_charge(strike, header, vdd, folder, label, tau):
+    count = {"runs": 0}
+
+    def flips(charge_fc):
+        count["runs"] += 1
+        name = f"{label}_{count['runs']:02d}"
+        return strike.flips(header, vdd, folder, name, charge_fc * FEMTO, tau)
+
+    return search.bisect_threshold(flips, LOW_FC, HIGH_FC, CAP_FC)
+
+
+def include(*cells):
+    return "\n".join(f".include {ROOT}/cells/{cell}.spice" for cell in cells)
+
+
+BITCELL = "\n".join(
+    [
+        include("bitcell_half", "bitcell"),
+        "xcell bl blb wl vdd 0 bitcell",
+        "vdd vdd 0 {vdd}",
+        "vbl bl 0 {vdd}",
+        "vblb blb 0 {vdd}",
+        "vwl wl 0 0",
+    ]
+)
+
+# Idle column: precharge on, wordlines, sense and write off.
+COLUMN = "\n".join(
+    [
+        include("bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column"),
+        "xcol bl blb " + " ".join(["0"] * 16) + " 0 0 0 0 sa_out sa_outb vdd 0 column",
+        "vdd vdd 0 {vdd}",
+    ]
+)
+
+LEFT_PULL_UP = "xcell.xleft.xpu"
+RIGHT_PULL_UP = "xcell.xright.xpu"
+
+
+def aging_bench(header, vdd, folder):
+    taus = {"3ps": 3 * PICO, "33ps": 33 * PICO, "90ps": 90 * PICO}
+    fresh_one = Strike(BITCELL, True, "xcell.q", "xcell.qb")
+    fresh_zero = Strike(BITCELL, False, "xcell.qb", "xcell.q")
+    cases = {
+        # 1a: the aged pull-up restores the struck node
+        "1a": (Strike(BITCELL, True, "xcell.q", "xcell.qb", [LEFT_PULL_UP]), "q1"),
+        # 1b: same aged cell, complementary pattern
+        "1b": (Strike(BITCELL, False, "xcell.qb", "xcell.q", [LEFT_PULL_UP]), "q0"),
+        # 2a: both pull-ups aged by half the shift
+        "2a": (
+            Strike(BITCELL, True, "xcell.q", "xcell.qb", [LEFT_PULL_UP, RIGHT_PULL_UP],
+                   shift=aging.SHIFT_V / 2),
+            "q1",
+        ),
+    }
+
+    figures = {}
+    ratios = {}
+    for tau_name, tau in taus.items():
+        fresh = {
+            "q1": critical_charge(fresh_one, header, vdd, folder, f"fresh_q1_{tau_name}", tau),
+            "q0": critical_charge(fresh_zero, header, vdd, folder, f"fresh_q0_{tau_name}", tau),
+        }
+        figures[f"qcrit_fresh_q1_tau{tau_name}_fc"] = fresh["q1"]
+        figures[f"qcrit_fresh_q0_tau{tau_name}_fc"] = fresh["q0"]
+        for case, (strike, pattern) in cases.items():
+            aged = critical_charge(strike, header, vdd, folder, f"aged{case}_{tau_name}", tau)
+            figures[f"qcrit_aged{case}_tau{tau_name}_fc"] = aged
+            ratio = aged / fresh[pattern]
+            figures[f"ratio_aged{case}_tau{tau_name}"] = ratio
+            ratios[f"{case}_tau{tau_name}"] = ratio
+
+    _, figures["aged_ratio"] = search.worst(ratios)
+    return figures
+
+
+def fresh_bench(header, vdd, folder):
+    tau = 33 * PICO
+    states = {
+        "q1": Strike(COLUMN, True, "xcol.xcell15.q", "xcol.xcell15.qb"),
+        "q0": Strike(COLUMN, False, "xcol.xcell15.qb", "xcol.xcell15.q"),
+    }
+    results = {
+        state: critical_charge(strike, header, vdd, folder, f"column_{state}", tau)
+        for state, strike in states.items()
+    }
+    figures = {f"qcrit_{state}_fc": value for state, value in results.items()}
+    _, figures["qcrit_fc"] = search.worst(results)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m habsram.qcrit")
+    parser.add_argument("bench", choices=["fresh", "aging"])
+    args = parser.parse_args(argv)
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not header or not os.path.exists(header) or not folder or not vdd:
+        print("qcrit: SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+
+    try:
+        figures = (fresh_bench if args.bench == "fresh" else aging_bench)(
+            header, float(vdd), folder
+        )
+    except (ngspice.SimulationError, search.SearchError) as exc:
+        print(f"qcrit: {exc}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
