@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Type out cells/habsram16.spice, the macro's top level, from its regular structure."""
+
+import os
+
+BITS = 16
+ROWS = 16
+
+
+def bus(name, count, suffix=""):
+    return " ".join(f"{name}{index}{suffix}" for index in range(count - 1, -1, -1))
+
+
+def top():
+    ports = (
+        f"clk cs we addr3 addr2 addr1 addr0 {bus('din', BITS)} {bus('dout', BITS)} vdd vss"
+    )
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    selects = " ".join(f"select{row}_n" for row in range(ROWS))
+    lines = [
+        "* habsram16 top level (written by cells/make_habsram16.py; edit that script)",
+        f".subckt habsram16 {ports}",
+        "",
+        "* control, decoder, replica",
+        f"xcontrol clk cs we addr3 addr2 addr1 addr0 {bus('din', BITS)} trip dummy_wl wl_enable"
+        f" precharge_n write_enable sense_enable {bus('data', BITS)}"
+        " row_addr3 row_addr2 row_addr1 row_addr0 vdd vss control",
+        f"xdecoder row_addr3 row_addr2 row_addr1 row_addr0 wl_enable {selects} vdd vss row_decoder",
+        "xreplica wl_enable trip dummy_wl vdd vss replica_timer",
+        "",
+        "* wordline drivers",
+    ]
+    lines += [f"xdriver{row} select{row}_n wl{row} vdd vss wordline_driver" for row in range(ROWS)]
+    lines += ["", "* columns"]
+    lines += [
+        f"xcolumn{bit} bl{bit} blb{bit} {wordlines} precharge_n sense_enable write_enable"
+        f" data{bit} sa_out{bit} sa_outb{bit} vdd vss column"
+        for bit in range(BITS)
+    ]
+    lines += [
+        "",
+        "* output gating and latches",
+        "* The sense outputs sit near vdd before sensing and follow a written bitline down to",
+        "* about |Vtp| during writes, so each side sets the latch only when sense_enable is high",
+        "* and its own sense output has fallen (set = sense_enable and not sa_outb).",
+        "xsense_invert sense_enable vss vss vdd vdd sense_enable_n sky130_fd_sc_hd__inv_4",
+    ]
+    for bit in range(BITS):
+        lines += [
+            f"xset{bit} sense_enable_n sa_outb{bit} vss vss vdd vdd set{bit} sky130_fd_sc_hd__nor2_1",
+            f"xreset{bit} sense_enable_n sa_out{bit} vss vss vdd vdd reset{bit}"
+            " sky130_fd_sc_hd__nor2_1",
+            f"xlatch{bit} reset{bit} latch_n{bit} vss vss vdd vdd latch{bit} sky130_fd_sc_hd__nor2_1",
+            f"xlatch_n{bit} set{bit} latch{bit} vss vss vdd vdd latch_n{bit} sky130_fd_sc_hd__nor2_1",
+            f"xout{bit} latch{bit} vss vss vdd vdd dout{bit} sky130_fd_sc_hd__buf_2",
+        ]
+    lines += [".ends habsram16", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    here = os.path.dirname(os.path.abspath(__file__))
+    with open(os.path.join(here, "habsram16.spice"), "w") as handle:
+        handle.write(top())

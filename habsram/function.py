@@ -1,0 +1,185 @@
+"""Figures of the macro benches from their waveform tables.
+
+python3 -m habsram.function function|power|standby, run by signoff as the benches' post
+step in $SIGNOFF_DIR. Each bench deck writes macro.dat with wrdata (one time column, then
+clk, dout15..dout0 and wl0..wl15 for the function bench).
+"""
+
+import bisect
+import os
+import sys
+
+from . import sequence
+
+DATA = "macro.dat"
+
+
+class CheckError(RuntimeError):
+    """A table that is missing, garbled, or does not hold the cycles asked for."""
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        raise CheckError(f"{path}: no waveform table")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise CheckError(f"{path}: no header line")
+        columns = {name: [] for name in header}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise CheckError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as exc:
+                raise CheckError(f"{path}:{number}: {exc}") from exc
+            for name, value in zip(header, values):
+                columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise CheckError(f"{path}: no samples")
+    return columns
+
+
+def crossings(time, values, level):
+    """Every time at which values cross level, with its direction (+1 up), in order."""
+    found = []
+    for index in range(1, len(time)):
+        v0, v1 = values[index - 1], values[index]
+        if (v0 < level) == (v1 < level):
+            continue
+        t0, t1 = time[index - 1], time[index]
+        found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def within(found, start, stop):
+    """The crossings of found that lie in [start, stop)."""
+    times = [at for at, _ in found]
+    return found[bisect.bisect_left(times, start):bisect.bisect_left(times, stop)]
+
+
+def value_at(time, values, at):
+    index = bisect.bisect_left(time, at)
+    if index == 0 or index >= len(time):
+        raise CheckError(f"no sample at {at:.3e} s")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return v0 if t1 == t0 else v0 + (at - t0) * (v1 - v0) / (t1 - t0)
+
+
+def column(table, name):
+    for key in (name, f"v({name})", f"v(xdut.{name})", f"xdut.{name}"):
+        if key in table:
+            return table[key]
+    raise CheckError(f"column {name} missing from the table")
+
+
+def clock_edges(table, vdd, count):
+    time = table["time"]
+    edges = [at for at, sense in crossings(time, column(table, "clk"), vdd / 2) if sense > 0]
+    if len(edges) != count:
+        raise CheckError(f"{len(edges)} rising clk edges, {count} expected")
+    return edges
+
+
+def check_function(table, vdd, cycles):
+    """bit_errors, access and wordline pulse counts of the function sequence."""
+    time = table["time"]
+    half = vdd / 2
+    edges = clock_edges(table, vdd, len(cycles))
+    ends = edges[1:] + [edges[-1] + sequence.PERIOD]
+    if time[-1] < ends[-1] - 1e-12:
+        raise CheckError(f"the table ends at {time[-1]:.3e} s, before the last cycle")
+
+    dout = [column(table, f"dout{bit}") for bit in range(sequence.BITS)]
+    dout_moves = [crossings(time, values, half) for values in dout]
+    wordline_moves = [
+        crossings(time, column(table, f"wl{row}"), half) for row in range(sequence.WORDS)
+    ]
+
+    first_read = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    bit_errors = 0
+    bits_checked = 0
+    access = []
+    pulses = []
+    wrong_row_pulses = 0
+    idle_pulses = 0
+    for index, cycle in enumerate(cycles):
+        start, stop = edges[index], ends[index]
+
+        rows = [within(found, start, stop) for found in wordline_moves]
+        rising = [sum(1 for _, sense in found if sense > 0) for found in rows]
+        if cycle.kind == "idle":
+            idle_pulses += sum(rising)
+            continue
+        pulses.append(sum(rising))
+        wrong_row_pulses += sum(count for row, count in enumerate(rising) if row != cycle.address)
+
+        for bit in range(sequence.BITS):
+            moves = within(dout_moves[bit], start, stop)
+            if cycle.kind == "write":
+                bit_errors += 1 if moves else 0
+                continue
+
+            expected = (cycle.data >> bit) & 1
+            settled = value_at(time, dout[bit], stop - 1e-9) > half
+            # The read that sets dout starts from an unknown power-up state, so only its
+            # value counts; every later read must move each bit exactly once.
+            if index == first_read:
+                bit_errors += 0 if settled == expected else 1
+                continue
+            bits_checked += 1
+            if settled != expected or len(moves) != 1:
+                bit_errors += 1
+            if moves:
+                access.append(moves[-1][0] - start)
+
+    if not access:
+        raise CheckError("no dout edge was found in any read")
+    return {
+        "bit_errors": bit_errors,
+        "bits_checked": bits_checked,
+        "access_ns": max(access) * 1e9,
+        "wordline_pulses_min": min(pulses),
+        "wordline_pulses_max": max(pulses),
+        "wrong_row_pulses": wrong_row_pulses,
+        "idle_wordline_pulses": idle_pulses,
+    }
+
+
+def average_current(table, supply, start, stop):
+    """Mean of the current drawn from a supply over [start, stop], by trapezoids."""
+    time = table["time"]
+    current = column(table, supply)
+    charge = 0.0
+    for index in range(1, len(time)):
+        t0, t1 = max(time[index - 1], start), min(time[index], stop)
+        if t1 <= t0:
+            continue
+        i0 = value_at(time, current, t0)
+        i1 = value_at(time, current, t1)
+        charge += 0.5 * (i0 + i1) * (t1 - t0)
+    return charge / (stop - start)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("function",):
+        print("usage: python3 -m habsram.function function", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        table = read_table(os.path.join(folder, DATA))
+        figures = check_function(table, vdd, sequence.function_sequence())
+    except (KeyError, CheckError) as exc:
+        print(f"function: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
