@@ -12,6 +12,7 @@ import sys
 from . import sequence
 
 DATA = "macro.dat"
+SAMPLE_BEFORE_END = 1e-9
 
 
 class CheckError(RuntimeError):
@@ -89,7 +90,8 @@ def check_function(table, vdd, cycles):
     half = vdd / 2
     edges = clock_edges(table, vdd, len(cycles))
     ends = edges[1:] + [edges[-1] + sequence.PERIOD]
-    if time[-1] < ends[-1] - 1e-12:
+    # dout is sampled 1 ns before each cycle ends, so the table must reach that point
+    if time[-1] < ends[-1] - SAMPLE_BEFORE_END:
         raise CheckError(f"the table ends at {time[-1]:.3e} s, before the last cycle")
 
     dout = [column(table, f"dout{bit}") for bit in range(sequence.BITS)]
@@ -123,7 +125,7 @@ def check_function(table, vdd, cycles):
                 continue
 
             expected = (cycle.data >> bit) & 1
-            settled = value_at(time, dout[bit], stop - 1e-9) > half
+            settled = value_at(time, dout[bit], stop - SAMPLE_BEFORE_END) > half
             # The read that sets dout starts from an unknown power-up state, so only its
             # value counts; every later read must move each bit exactly once.
             if index == first_read:
