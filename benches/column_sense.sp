@@ -5,9 +5,11 @@ column_sense: bitline split at the real sense_enable, then the same sample's sen
 * bitline_load. Row 0 is read in whatever state the cell took at power-up.
 *
 * The first run reads with both bitline sinks at zero and gives split_mv at sense_enable.
-* The sinks then pull one bitline from the clk edge on, and a search in the same sample finds
-* the split (bl - blb at sense_enable) at which the sense decision flips: that split is the
-* offset. offset_per_split is the offset over the read split, both in the read's own sign.
+* Then, in the same sample, the selected cell's access devices are switched off, so the
+* bitlines stay at the precharge level, and a current sink on one bitline (from the clk edge
+* on) sets a small split. A search finds the split at sense_enable at which the decision
+* flips: that is the offset. offset_per_split is the offset over the read split, positive
+* when it works against the read.
 .include ../cells/bitcell_half.spice
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
@@ -168,6 +170,7 @@ tran 100p 14n
 meas tran vdd_level find v(vdd) at=6n
 let half = vdd_level / 2
 set half_value = $&half
+set vdd_value = $&vdd_level
 meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
 let decide = se_time + 1n
 set decide_at = $&decide
@@ -186,60 +189,104 @@ end
 set split0 = $&split
 set sign0 = $&decision
 
-* the search runs stop once the decision has settled
-let stop_time = se_time + 1.2n
-set stop = $&stop_time
 
-* search: a sink on the bitline that the read keeps high moves the split toward the other
-* decision. The sink starts at 20 uA and doubles until the decision flips, then bisection
-* closes on the flip to 2 mV of split.
-set inner = 0
-set inner_split = $split0
-set outer = 0
-set outer_split = 0
-set step = 20e-6
-set found = 0
-while $found = 0
-  let trial = $inner + $step
-  set trial_value = $&trial
-  if $sign0 > 0
-    alterparam sink_bl = $trial_value
+* Search. x > 0 sinks x from bl, x < 0 sinks -x from blb. The bracket starts at 1 uA and
+* doubles until the two ends decide differently, then bisection closes on the flip to 2 mV.
+let stop_time = se_time + 0.8n
+set stop = $&stop_time
+set low_x = -1e-6
+set high_x = 1e-6
+set bracket = 0
+set tries = 0
+while $bracket = 0
+  let count = $tries + 1
+  set tries = $&count
+  if count > 5
+    echo "column_sense: no decision change within 16 uA of sink"
+    quit 1
+  end
+  set trial_x = $low_x
+  if $trial_x > 0
+    alterparam sink_bl = $trial_x
     alterparam sink_blb = 0
   else
+    let negated = -$trial_x
+    set sink_value = $&negated
     alterparam sink_bl = 0
-    alterparam sink_blb = $trial_value
+    alterparam sink_blb = $sink_value
   end
   reset
+  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 1n
+  let decide = se_time + 0.6n
   set decide_at = $&decide
   set se_at = $&se_time
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
   meas tran outb_late find v(sa_outb) at=$decide_at
-  let trial_split = bl_at_se - blb_at_se
-  let trial_sign = (out_late - outb_late) / abs(out_late - outb_late)
-  if trial_sign = $sign0
-    set inner = $trial_value
-    set inner_split = $&trial_split
-    let next = $step * 2
-    set step = $&next
-    if next > 1.3e-3
-      echo "column_sense: no flip up to the largest sink"
-      quit 1
-    end
+  let resolved = abs(out_late - outb_late) / $vdd_value
+  if resolved < 0.5
+    echo "column_sense: a search run did not resolve"
+    quit 1
+  end
+  let split_now = bl_at_se - blb_at_se
+  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+  set trial_split = $&split_now
+  set trial_sign = $&sign_now
+  set low_split = $trial_split
+  set low_sign = $trial_sign
+  set trial_x = $high_x
+  if $trial_x > 0
+    alterparam sink_bl = $trial_x
+    alterparam sink_blb = 0
   else
-    set outer = $trial_value
-    set outer_split = $&trial_split
-    set found = 1
+    let negated = -$trial_x
+    set sink_value = $&negated
+    alterparam sink_bl = 0
+    alterparam sink_blb = $sink_value
+  end
+  reset
+  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  tran 100p $stop
+  meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
+  let decide = se_time + 0.6n
+  set decide_at = $&decide
+  set se_at = $&se_time
+  meas tran bl_at_se find v(bl) at=$se_at
+  meas tran blb_at_se find v(blb) at=$se_at
+  meas tran out_late find v(sa_out) at=$decide_at
+  meas tran outb_late find v(sa_outb) at=$decide_at
+  let resolved = abs(out_late - outb_late) / $vdd_value
+  if resolved < 0.5
+    echo "column_sense: a search run did not resolve"
+    quit 1
+  end
+  let split_now = bl_at_se - blb_at_se
+  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+  set trial_split = $&split_now
+  set trial_sign = $&sign_now
+  set high_split = $trial_split
+  set high_sign = $trial_sign
+  if $low_sign > 0
+    if $high_sign < 0
+      set bracket = 1
+    end
+  end
+  if $bracket = 0
+    let wider_low = $low_x * 2
+    let wider_high = $high_x * 2
+    set low_x = $&wider_low
+    set high_x = $&wider_high
   end
 end
 
-let width = abs($outer_split - $inner_split)
-set width_value = $&width
 set steps = 0
+let width = abs($low_split - $high_split)
+set width_value = $&width
 while $width_value > 2e-3
   let count = $steps + 1
   set steps = $&count
@@ -247,37 +294,50 @@ while $width_value > 2e-3
     echo "column_sense: bisection did not close within 12 steps"
     quit 1
   end
-  let trial = ($inner + $outer) / 2
-  set trial_value = $&trial
-  if $sign0 > 0
-    alterparam sink_bl = $trial_value
+  let middle = ($low_x + $high_x) / 2
+  set trial_x = $&middle
+  if $trial_x > 0
+    alterparam sink_bl = $trial_x
+    alterparam sink_blb = 0
   else
-    alterparam sink_blb = $trial_value
+    let negated = -$trial_x
+    set sink_value = $&negated
+    alterparam sink_bl = 0
+    alterparam sink_blb = $sink_value
   end
   reset
+  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 1n
+  let decide = se_time + 0.6n
   set decide_at = $&decide
   set se_at = $&se_time
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
   meas tran outb_late find v(sa_outb) at=$decide_at
-  let trial_split = bl_at_se - blb_at_se
-  let trial_sign = (out_late - outb_late) / abs(out_late - outb_late)
-  if trial_sign = $sign0
-    set inner = $trial_value
-    set inner_split = $&trial_split
-  else
-    set outer = $trial_value
-    set outer_split = $&trial_split
+  let resolved = abs(out_late - outb_late) / $vdd_value
+  if resolved < 0.5
+    echo "column_sense: a search run did not resolve"
+    quit 1
   end
-  let width = abs($outer_split - $inner_split)
+  let split_now = bl_at_se - blb_at_se
+  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+  set trial_split = $&split_now
+  set trial_sign = $&sign_now
+  if $trial_sign > 0
+    set low_x = $trial_x
+    set low_split = $trial_split
+  else
+    set high_x = $trial_x
+    set high_split = $trial_split
+  end
+  let width = abs($low_split - $high_split)
   set width_value = $&width
 end
 
-let offset = ($inner_split + $outer_split) / 2
+let offset = ($low_split + $high_split) / 2
 let split_mv = abs($split0) * 1000
 let offset_mv = offset * 1000 * $sign0
 let offset_per_split = offset_mv / split_mv

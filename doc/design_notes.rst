@@ -57,3 +57,29 @@ Transient step bound
 ``tran 10p`` also bounds ngspice's internal step at 10 ps, so a 15 ns read of the sense slice
 took 1,523 time points and about a minute. With ``tran 100p`` the truncation error control
 still refines every edge, and the same read took 207 points. The macro decks use 100 ps.
+
+Sense latch stalled at mid-rail
+-------------------------------
+
+With 0.84/0.3 latch pull-ups, both sense outputs sat near 0.8 V for over 0.5 ns at ss_cold.
+The common mode fell to where both the sense pair and the pull-ups were near threshold. The
+pull-ups are now 1.0/0.15, which keep the common mode up so the latch regenerates.
+
+Latch nodes lagging the bitlines
+--------------------------------
+
+With 0.84 um isolation devices at ss_cold, a 92 mV bitline split left only about 6 mV on the
+latch nodes, because the bitlines move about 3 mV/ps near the sense point and the isolation
+closes around the 50% point of sense_enable. The isolation devices are now 2.0 um wide. The
+latch still samples about 35 ps before sense_enable reaches 50%, so the bitline split that
+column_sense reads at sense_enable is larger than what the latch sees. The offset search
+measures the offset on the same bitline split at the same instant, so the ratio stays
+consistent.
+
+Slow bitline restore
+--------------------
+
+In the read-path slice at ss_cold the bitlines took 1.89 ns to restore with 0.84 um precharge
+devices, because sense_enable falls about 0.6 ns after the wordline and the latch node at 0 V
+dumps its charge back into the bitline through the opening isolation device. The precharge
+devices are now 1.26 um, which restores in 1.25 ns in the column bench.
