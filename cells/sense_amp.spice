@@ -3,6 +3,8 @@
 
 * isolation
 * The bitlines move about 3 mV/ps at the sense point, so the latch nodes must track them closely.
+* A latch node cannot follow its bitline below about one PMOS threshold (near 1.0 V at ss_cold),
+* so sensing must start while the high bitline is still near vdd.
 * width brings the node lag to about 25 ps at ss_cold, wider only adds kickback
 xisolate_bl sa_out sense_enable bl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to xisolate_bl

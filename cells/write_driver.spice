@@ -24,7 +24,7 @@ xblb_enable blb write_enable blb_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 
 xblb_data blb_stack data vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pull-ups
-* holds the high bitline at vdd against the cell's 0 side, as strong as a precharge pull-up
+* keeps the high bitline at vdd against the cell's 0 side, which draws only a read current
 xheader head enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * in series with the header, same width
 xcross_bl bl blb head vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
