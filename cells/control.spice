@@ -36,10 +36,11 @@ xdin0_flop clk_buf din0 vss vss vdd vdd data0 sky130_fd_sc_hd__dfxtp_1
 xcycle clk_buf cs done_n vss vss vdd vdd active sky130_fd_sc_hd__dfrtp_1
 
 * wordline enable
-* inv_2 and nor2_2 copy the slowest predecoder path, and the buffer puts wl_enable one gate behind
-* it. done also enters the nor2, which drops the wordlines without waiting for the flop to clear.
+* inv_2 and nor2_1 follow the inverter and nor2 of the predecoder, and the buffer puts wl_enable
+* one gate behind the slowest predecoded line. done also enters the nor2, which drops the wordlines
+* without waiting for the flop to clear.
 xactive_inv active vss vss vdd vdd active_n sky130_fd_sc_hd__inv_2
-xactive_gate done active_n vss vss vdd vdd active_late sky130_fd_sc_hd__nor2_2
+xactive_gate done active_n vss vss vdd vdd active_late sky130_fd_sc_hd__nor2_1
 xenable_buf active_late vss vss vdd vdd wl_enable sky130_fd_sc_hd__buf_6
 
 * precharge
@@ -49,10 +50,12 @@ xprecharge_gate active write_enable dummy_wl vss vss vdd vdd precharge_hold_n sk
 xprecharge_inv precharge_hold_n vss vss vdd vdd precharge_n sky130_fd_sc_hd__inv_6
 
 * write enable
-* Opens from active_late, which rises well after we_q has settled, so a read that follows a write
-* cannot glitch write_enable. Two stages keep it about 0.2 ns ahead of the wordline, so the write
-* drivers pull the bitline before the cell starts to discharge the other one.
-xwrite_gate active_late dummy_wl we_q vss vss vdd vdd write_enable_n sky130_fd_sc_hd__o21ai_2
+* Opens from its own copy of active_late, which rises well after we_q has settled, so a read that
+* follows a write cannot glitch write_enable. The copy keeps this load off the wordline path. Two
+* stages put write_enable about 0.15 ns ahead of the wordline, so the write drivers pull the
+* bitline before the cell starts to discharge the other one.
+xwrite_late done active_n vss vss vdd vdd write_late sky130_fd_sc_hd__nor2_1
+xwrite_gate write_late dummy_wl we_q vss vss vdd vdd write_enable_n sky130_fd_sc_hd__o21ai_2
 xwrite_inv write_enable_n vss vss vdd vdd write_enable sky130_fd_sc_hd__inv_6
 xwe_inv we_q vss vss vdd vdd we_n sky130_fd_sc_hd__inv_1
 
