@@ -5,11 +5,11 @@ column_sense: bitline split at the real sense_enable, then the same sample's sen
 * bitline_load. Row 0 is read in whatever state the cell took at power-up.
 *
 * The first run reads with both bitline sinks at zero and gives split_mv at sense_enable.
-* Then, in the same sample, the selected cell's access devices are switched off, so the
-* bitlines stay at the precharge level, and a current sink on one bitline (from the clk edge
-* on) sets a small split. A search finds the split at sense_enable at which the decision
-* flips: that is the offset. offset_per_split is the offset over the read split, positive
-* when it works against the read.
+* Then, in the same sample, the access device on the side that the read pulls low is
+* switched off, and a current sink on that bitline (from the clk edge on) sets a small split
+* near the precharge level. A search finds the split at sense_enable at which the
+* decision flips: that is the offset. offset_per_split is the offset over the read split,
+* positive when it works against the read.
 .include ../cells/bitcell_half.spice
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
@@ -190,34 +190,68 @@ set split0 = $&split
 set sign0 = $&decision
 
 
-* Search. x > 0 sinks x from bl, x < 0 sinks -x from blb. The bracket starts at 1 uA and
-* doubles until the two ends decide differently, then bisection closes on the flip to 2 mV.
+* Search. The access device on the side that the read pulls low is switched off, so both
+* bitlines stay near the precharge level, where a marginal read would be sensed. Note that
+* the precharge release couples them about 0.1 V above vdd. A sink x on the side that the
+* read pulls low (a source where x < 0) sweeps the split through zero. The bracket grows from
+* 2 uA until its two ends decide differently, then bisection closes on the flip to 2 mV.
 let stop_time = se_time + 0.8n
 set stop = $&stop_time
-set low_x = -1e-6
-set high_x = 1e-6
-set bracket = 0
-set tries = 0
-while $bracket = 0
-  let count = $tries + 1
-  set tries = $&count
-  if count > 5
-    echo "column_sense: no decision change within 16 uA of sink"
-    quit 1
-  end
-  set trial_x = $low_x
-  if $trial_x > 0
-    alterparam sink_bl = $trial_x
-    alterparam sink_blb = 0
+if $sign0 > 0
+  set open_side = @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto]
+else
+  set open_side = @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto]
+end
+
+set trial_x = 0
+if $sign0 > 0
+  alterparam sink_blb = $trial_x
+else
+  alterparam sink_bl = $trial_x
+end
+reset
+alter $open_side = 3
+tran 100p $stop
+meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
+let decide = se_time + 0.6n
+set decide_at = $&decide
+set se_at = $&se_time
+meas tran bl_at_se find v(bl) at=$se_at
+meas tran blb_at_se find v(blb) at=$se_at
+meas tran out_late find v(sa_out) at=$decide_at
+meas tran outb_late find v(sa_outb) at=$decide_at
+let resolved = abs(out_late - outb_late) / $vdd_value
+if resolved < 0.5
+  echo "column_sense: a search run did not resolve"
+  quit 1
+end
+let split_now = bl_at_se - blb_at_se
+let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+set trial_split = $&split_now
+set trial_sign = $&sign_now
+* against: decides against the read; along: decides with it
+if $trial_sign = $sign0
+  set along_x = 0
+  set along_split = $trial_split
+  set direction = -1
+else
+  set against_x = 0
+  set against_split = $trial_split
+  set direction = 1
+end
+
+set step = 2e-6
+set found = 0
+while $found = 0
+  let next_x = $direction * $step
+  set trial_x = $&next_x
+  if $sign0 > 0
+    alterparam sink_blb = $trial_x
   else
-    let negated = -$trial_x
-    set sink_value = $&negated
-    alterparam sink_bl = 0
-    alterparam sink_blb = $sink_value
+    alterparam sink_bl = $trial_x
   end
   reset
-  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
-  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter $open_side = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
   let decide = se_time + 0.6n
@@ -236,56 +270,37 @@ while $bracket = 0
   let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
   set trial_split = $&split_now
   set trial_sign = $&sign_now
-  set low_split = $trial_split
-  set low_sign = $trial_sign
-  set trial_x = $high_x
-  if $trial_x > 0
-    alterparam sink_bl = $trial_x
-    alterparam sink_blb = 0
+  if $direction > 0
+    if $trial_sign = $sign0
+      set along_x = $trial_x
+      set along_split = $trial_split
+      set found = 1
+    else
+      set against_x = $trial_x
+      set against_split = $trial_split
+    end
   else
-    let negated = -$trial_x
-    set sink_value = $&negated
-    alterparam sink_bl = 0
-    alterparam sink_blb = $sink_value
-  end
-  reset
-  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
-  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
-  tran 100p $stop
-  meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 0.6n
-  set decide_at = $&decide
-  set se_at = $&se_time
-  meas tran bl_at_se find v(bl) at=$se_at
-  meas tran blb_at_se find v(blb) at=$se_at
-  meas tran out_late find v(sa_out) at=$decide_at
-  meas tran outb_late find v(sa_outb) at=$decide_at
-  let resolved = abs(out_late - outb_late) / $vdd_value
-  if resolved < 0.5
-    echo "column_sense: a search run did not resolve"
-    quit 1
-  end
-  let split_now = bl_at_se - blb_at_se
-  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
-  set trial_split = $&split_now
-  set trial_sign = $&sign_now
-  set high_split = $trial_split
-  set high_sign = $trial_sign
-  if $low_sign > 0
-    if $high_sign < 0
-      set bracket = 1
+    if $trial_sign = $sign0
+      set along_x = $trial_x
+      set along_split = $trial_split
+    else
+      set against_x = $trial_x
+      set against_split = $trial_split
+      set found = 1
     end
   end
-  if $bracket = 0
-    let wider_low = $low_x * 2
-    let wider_high = $high_x * 2
-    set low_x = $&wider_low
-    set high_x = $&wider_high
+  let wider = $step * 2
+  set step = $&wider
+  if wider > 130e-6
+    if $found = 0
+      echo "column_sense: no decision change within 64 uA of sink"
+      quit 1
+    end
   end
 end
 
 set steps = 0
-let width = abs($low_split - $high_split)
+let width = abs($along_split - $against_split)
 set width_value = $&width
 while $width_value > 2e-3
   let count = $steps + 1
@@ -294,20 +309,15 @@ while $width_value > 2e-3
     echo "column_sense: bisection did not close within 12 steps"
     quit 1
   end
-  let middle = ($low_x + $high_x) / 2
+  let middle = ($along_x + $against_x) / 2
   set trial_x = $&middle
-  if $trial_x > 0
-    alterparam sink_bl = $trial_x
-    alterparam sink_blb = 0
+  if $sign0 > 0
+    alterparam sink_blb = $trial_x
   else
-    let negated = -$trial_x
-    set sink_value = $&negated
-    alterparam sink_bl = 0
-    alterparam sink_blb = $sink_value
+    alterparam sink_bl = $trial_x
   end
   reset
-  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
-  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter $open_side = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
   let decide = se_time + 0.6n
@@ -326,18 +336,18 @@ while $width_value > 2e-3
   let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
   set trial_split = $&split_now
   set trial_sign = $&sign_now
-  if $trial_sign > 0
-    set low_x = $trial_x
-    set low_split = $trial_split
+  if $trial_sign = $sign0
+    set along_x = $trial_x
+    set along_split = $trial_split
   else
-    set high_x = $trial_x
-    set high_split = $trial_split
+    set against_x = $trial_x
+    set against_split = $trial_split
   end
-  let width = abs($low_split - $high_split)
+  let width = abs($along_split - $against_split)
   set width_value = $&width
 end
 
-let offset = ($low_split + $high_split) / 2
+let offset = ($along_split + $against_split) / 2
 let split_mv = abs($split0) * 1000
 let offset_mv = offset * 1000 * $sign0
 let offset_per_split = offset_mv / split_mv

@@ -83,3 +83,63 @@ In the read-path slice at ss_cold the bitlines took 1.89 ns to restore with 0.84
 devices, because sense_enable falls about 0.6 ns after the wordline and the latch node at 0 V
 dumps its charge back into the bitline through the opening isolation device. The precharge
 devices are now 1.26 um, which restores in 1.25 ns in the column bench.
+
+Wordline driver leakage
+-----------------------
+
+A pfet_01v8 at 0.15 um leaks about 0.2 uA per um of width at ff_hot, so wordline drivers sized
+at that length would have leaked about 17 uA in standby. The pfets that are off in standby
+now have L = 0.2 um, at a cost of about 50 ps at ss.
+
+Slow 0 to 1 write
+-----------------
+
+write_enable first rose together with the wordline, so the cell discharged the bitline that
+had to stay high before the write driver acted, and at ss_cold q reached 50% only 53 ps
+before the wordline fell. write_enable now comes through an o21ai_2 and an inv_6 that lead the
+wordline by about 0.15 ns.
+
+Write gate on the wordline path
+-------------------------------
+
+Hanging the write gate on the same nor2 that makes wl_enable raised the Liberty clock to
+wordline estimate at ss_n40C_1v60 to 2.23 ns, over the 2.2 ns budget. The write path now has
+its own nor2_1 copy of that gate.
+
+wl_enable close behind the predecoder
+-------------------------------------
+
+With a nor2_2 ahead of the wl_enable buffer, wl_enable led the slowest predecoded line by only
+about 30 ps at ss_cold, and a real row lagged the dummy row by 60 ps. A nor2_1 there puts
+wl_enable 70 to 100 ps behind the predecoder at every corner, but it uses up the Liberty
+margin of the row path (2.20 ns against 2.2 ns). The simulated clk to wordline time is 1.30 ns
+at ss_cold, because the kit's gate netlists carry no junction areas.
+
+Full-swing bitlines at sense_enable
+-----------------------------------
+
+The plan aimed at about 100 mV of split when sense_enable fires. The cell's access and
+pull-down devices, sized for mismatch, pull a bitline 100 mV in 22 to 43 ps after the
+wordline reaches 50%, while trip to sense_enable alone takes 0.15 to 0.29 ns. So the bitlines
+are fully split (1.65 to 1.98 V) at sense_enable at every corner, and k = 6 was chosen for the
+timing budget instead. The split is far above six sigma of the offset, and the supply current
+at tt (138 uA) still meets its row. The first offset search in column_sense put its sink on
+the bitline that the read keeps high, which dragged both bitlines below 1 V, where the PMOS
+isolation devices no longer follow them, so it measured clipping (700 mV) instead of the
+latch. The search now switches the selected cell's access devices off and works at the
+precharge level.
+
+Offset search above vdd
+-----------------------
+
+With the selected cell's access devices switched off, the bitlines float after the precharge
+releases, and the gate overlap of the precharge devices couples them to about 1.91 V at tt,
+0.11 V above vdd. In a read the high bitline stays at vdd, because the sense latch's pull-up
+on that side turns on as the other side falls, but in a marginal read both bitlines would sit
+at that coupled level. Sensed there, some samples show offsets near 70 to 90 mV (sample 30 at
+tt), far beyond the 8 to 9 mV sigma that the column bench found with settled bitlines at vdd.
+One sample's decision also changed sign twice along the split when both sides were swept at
+once. The search now keeps the side that the read holds high untouched and moves only the
+other bitline, and its decisions were monotonic on that sample. The large dynamic offset is
+not explained yet. It does not threaten a read, because every read splits the bitlines by
+1.6 V or more before sense_enable.
