@@ -6,8 +6,8 @@ column_sense: bitline split at the real sense_enable, then the same sample's sen
 *
 * The first run reads with both bitline sinks at zero and gives split_mv at sense_enable.
 * Then, in the same sample, the access device on the side that the read pulls low is
-* switched off, and a current sink on that bitline (from the clk edge on) sets a small split
-* near the precharge level. A search finds the split at sense_enable at which the
+* switched off, and a current sink on that bitline, between the precharge release and just
+* before sense_enable, sets a small settled split near the precharge level. A search finds the split at sense_enable at which the
 * decision flips: that is the offset. offset_per_split is the offset over the read split,
 * positive when it works against the read.
 .include ../cells/bitcell_half.spice
@@ -24,7 +24,7 @@ column_sense: bitline split at the real sense_enable, then the same sample's sen
 * 15 access drains (about 0.3 fF each, from the kit's junction model at the cell's ad and pd)
 * and 41.6 um of bitline wire at 0.15 fF/um
 .param bitline_load=11f
-.param sink_bl=0 sink_blb=0
+.param sink_bl=0 sink_blb=0 sink_on=7n sink_off=30n
 
 vdd vdd 0 PWL(0 0 1n {vdd})
 vdd_bench vdd_bench 0 PWL(0 0 1n {vdd})
@@ -157,11 +157,12 @@ xwrite15 bl15 blb15 data15 write_enable vdd 0 write_driver
 cbl15 bl15 0 {bitline_load}
 cblb15 blb15 0 {bitline_load}
 
-* bitline sinks, zero during the read, switched on at the clk edge in the search
-isink_bl bl 0 PWL(0 0 7n 0 7.1n {sink_bl})
-isink_blb blb 0 PWL(0 0 7n 0 7.1n {sink_blb})
+* bitline sinks, zero during the read; in the search they act between the precharge release
+* and just before sense_enable, so the split is settled when the latch samples it
+isink_bl bl 0 PWL(0 0 {sink_on} 0 {sink_on+10p} {sink_bl} {sink_off} {sink_bl} {sink_off+10p} 0)
+isink_blb blb 0 PWL(0 0 {sink_on} 0 {sink_on+10p} {sink_blb} {sink_off} {sink_blb} {sink_off+10p} 0)
 
-.save v(bl) v(blb) v(sa_out) v(sa_outb) v(sense_enable) v(vdd)
+.save v(bl) v(blb) v(sa_out) v(sa_outb) v(sense_enable) v(precharge_n) v(vdd)
 .control
 set start = 7n
 
@@ -172,13 +173,18 @@ let half = vdd_level / 2
 set half_value = $&half
 set vdd_value = $&vdd_level
 meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-let decide = se_time + 1n
+let decide = se_time + 0.25n
 set decide_at = $&decide
 set se_at = $&se_time
 meas tran bl_at_se find v(bl) at=$se_at
 meas tran blb_at_se find v(blb) at=$se_at
 meas tran out_late find v(sa_out) at=$decide_at
 meas tran outb_late find v(sa_outb) at=$decide_at
+meas tran enable_late find v(sense_enable) at=$decide_at
+if enable_late < half
+  echo "column_sense: sense_enable fell before the decision was read"
+  quit 1
+end
 let split = bl_at_se - blb_at_se
 let decision = (out_late - outb_late) / abs(out_late - outb_late)
 let resolved = abs(out_late - outb_late) / vdd_level
@@ -189,13 +195,26 @@ end
 set split0 = $&split
 set sign0 = $&decision
 
+* sink window, from the read's own timing
+meas tran release when v(precharge_n)=half rise=1 td=$start
+let window_on = release + 50p
+let window_off = se_time - 80p
+if window_off < window_on + 50p
+  echo "column_sense: no room for the sink between precharge release and sense_enable"
+  quit 1
+end
+set window_on_value = $&window_on
+set window_off_value = $&window_off
+alterparam sink_on = $window_on_value
+alterparam sink_off = $window_off_value
+
 
 * Search. The access device on the side that the read pulls low is switched off, so both
 * bitlines stay near the precharge level, where a marginal read would be sensed. Note that
 * the precharge release couples them about 0.1 V above vdd. A sink x on the side that the
 * read pulls low (a source where x < 0) sweeps the split through zero. The bracket grows from
 * 2 uA until its two ends decide differently, then bisection closes on the flip to 2 mV.
-let stop_time = se_time + 0.8n
+let stop_time = se_time + 0.45n
 set stop = $&stop_time
 if $sign0 > 0
   set open_side = @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto]
@@ -213,13 +232,18 @@ reset
 alter $open_side = 3
 tran 100p $stop
 meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-let decide = se_time + 0.6n
+let decide = se_time + 0.25n
 set decide_at = $&decide
 set se_at = $&se_time
 meas tran bl_at_se find v(bl) at=$se_at
 meas tran blb_at_se find v(blb) at=$se_at
 meas tran out_late find v(sa_out) at=$decide_at
 meas tran outb_late find v(sa_outb) at=$decide_at
+meas tran enable_late find v(sense_enable) at=$decide_at
+if enable_late < $half_value
+  echo "column_sense: sense_enable fell before the decision was read"
+  quit 1
+end
 let resolved = abs(out_late - outb_late) / $vdd_value
 if resolved < 0.5
   echo "column_sense: a search run did not resolve"
@@ -254,13 +278,18 @@ while $found = 0
   alter $open_side = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 0.6n
+  let decide = se_time + 0.25n
   set decide_at = $&decide
   set se_at = $&se_time
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
   meas tran outb_late find v(sa_outb) at=$decide_at
+  meas tran enable_late find v(sense_enable) at=$decide_at
+  if enable_late < $half_value
+    echo "column_sense: sense_enable fell before the decision was read"
+    quit 1
+  end
   let resolved = abs(out_late - outb_late) / $vdd_value
   if resolved < 0.5
     echo "column_sense: a search run did not resolve"
@@ -320,13 +349,18 @@ while $width_value > 2e-3
   alter $open_side = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 0.6n
+  let decide = se_time + 0.25n
   set decide_at = $&decide
   set se_at = $&se_time
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
   meas tran outb_late find v(sa_outb) at=$decide_at
+  meas tran enable_late find v(sense_enable) at=$decide_at
+  if enable_late < $half_value
+    echo "column_sense: sense_enable fell before the decision was read"
+    quit 1
+  end
   let resolved = abs(out_late - outb_late) / $vdd_value
   if resolved < 0.5
     echo "column_sense: a search run did not resolve"

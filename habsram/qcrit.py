@@ -21,6 +21,7 @@ LOW_FC = 0.25
 HIGH_FC = 8.0
 CAP_FC = 256.0
 STRIKE_START = 100 * PICO
+SETTLE = 5e-9
 
 
 class Strike:
@@ -35,8 +36,11 @@ class Strike:
         self.shift = shift
 
     def deck(self, header, vdd, charge, tau):
-        stop = STRIKE_START + 15 * tau + 1.5e-9
-        step = min(tau / 20, 5 * PICO)
+        # A strike near the threshold leaves the latch close to metastable, and at ss_cold it
+        # can take nanoseconds to settle, so the run goes on for 5 ns after the pulse. The PWL
+        # corners are breakpoints, so the pulse itself is resolved at any step bound.
+        stop = STRIKE_START + 15 * tau + SETTLE
+        step = 5 * PICO
         source = pulse.pwl(pulse.strike_points(charge, tau, start=STRIKE_START))
         control = ["set num_threads=1"]
         control += aging.age_lines(self.aged, self.shift)
