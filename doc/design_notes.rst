@@ -143,3 +143,21 @@ once. The search now keeps the side that the read holds high untouched and moves
 other bitline, and its decisions were monotonic on that sample. The large dynamic offset is
 not explained yet. It does not threaten a read, because every read splits the bitlines by
 1.6 V or more before sense_enable.
+
+Offset search defects still open
+--------------------------------
+
+Moving the search's sinks to a window that ends before sense_enable made the split settled
+when the latch samples it, and where the search completes the offsets now look like the latch
+(at tt, sigma near 8 mV, as in the column bench's static search). Two defects remain in the
+committed bench, both seen in the CI run recorded in the README:
+
+* The cell under test is read in whatever state it takes at power-up, and switching one of
+  its access devices off changes that state in some samples. The side that the read kept high
+  is then pulled low by the cell in every search run, and the search ends at a split of
+  -420 to -660 mV (about half the ff_hot samples). Switching off both access devices makes
+  the search independent of the cell's state.
+* Near the flip the latch is still unresolved 0.25 ns after sense_enable, and the run stops
+  with "a search run did not resolve" (every fnsp_hot sample and part of tt, ss_cold and
+  snfp_cold). The decision should be read just before sense_enable falls, and a trial that
+  is still unresolved then lies at the flip within the search's resolution.
