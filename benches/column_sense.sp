@@ -5,9 +5,9 @@ column_sense: bitline split at the real sense_enable, then the same sample's sen
 * bitline_load. Row 0 is read in whatever state the cell took at power-up.
 *
 * The first run reads with both bitline sinks at zero and gives split_mv at sense_enable.
-* Then, in the same sample, the access device on the side that the read pulls low is
-* switched off, and a current sink on that bitline, between the precharge release and just
-* before sense_enable, sets a small settled split near the precharge level. A search finds the split at sense_enable at which the
+* Then, in the same sample, the selected cell's access devices are switched off, and a
+* current sink on one bitline, between the precharge release and just before sense_enable,
+* sets a small settled split near the precharge level. A search finds the split at sense_enable at which the
 * decision flips: that is the offset. offset_per_split is the offset over the read split,
 * positive when it works against the read.
 .include ../cells/bitcell_half.spice
@@ -173,9 +173,10 @@ let half = vdd_level / 2
 set half_value = $&half
 set vdd_value = $&vdd_level
 meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-let decide = se_time + 0.25n
-set decide_at = $&decide
 set se_at = $&se_time
+meas tran se_fall when v(sense_enable)=$half_value fall=1 td=$se_at
+let decide = se_fall - 30p
+set decide_at = $&decide
 meas tran bl_at_se find v(bl) at=$se_at
 meas tran blb_at_se find v(blb) at=$se_at
 meas tran out_late find v(sa_out) at=$decide_at
@@ -194,6 +195,7 @@ if resolved < 0.5
 end
 set split0 = $&split
 set sign0 = $&decision
+meas tran se_fall when v(sense_enable)=half fall=1 td=$se_at
 
 * sink window, from the read's own timing
 meas tran release when v(precharge_n)=half rise=1 td=$start
@@ -209,18 +211,14 @@ alterparam sink_on = $window_on_value
 alterparam sink_off = $window_off_value
 
 
-* Search. The access device on the side that the read pulls low is switched off, so both
-* bitlines stay near the precharge level, where a marginal read would be sensed. Note that
-* the precharge release couples them about 0.1 V above vdd. A sink x on the side that the
-* read pulls low (a source where x < 0) sweeps the split through zero. The bracket grows from
-* 2 uA until its two ends decide differently, then bisection closes on the flip to 2 mV.
-let stop_time = se_time + 0.45n
+* Search. Both access devices of the selected cell are switched off, so the bitlines stay
+* near the precharge level whatever state the cell took, which is where a marginal read would
+* be sensed. Note that the precharge release couples them about 0.1 V above vdd. A sink x on
+* the side that the read pulls low (a source where x < 0) sets a settled split before
+* sense_enable, and the decision is read just before sense_enable falls. The bracket grows
+* from 2 uA until its two ends decide differently, then bisection closes on the flip to 2 mV.
+let stop_time = se_fall + 0.1n
 set stop = $&stop_time
-if $sign0 > 0
-  set open_side = @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto]
-else
-  set open_side = @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto]
-end
 
 set trial_x = 0
 if $sign0 > 0
@@ -229,12 +227,14 @@ else
   alterparam sink_bl = $trial_x
 end
 reset
-alter $open_side = 3
+alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
 tran 100p $stop
 meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-let decide = se_time + 0.25n
-set decide_at = $&decide
 set se_at = $&se_time
+meas tran se_fall when v(sense_enable)=$half_value fall=1 td=$se_at
+let decide = se_fall - 30p
+set decide_at = $&decide
 meas tran bl_at_se find v(bl) at=$se_at
 meas tran blb_at_se find v(blb) at=$se_at
 meas tran out_late find v(sa_out) at=$decide_at
@@ -245,15 +245,24 @@ if enable_late < $half_value
   quit 1
 end
 let resolved = abs(out_late - outb_late) / $vdd_value
+set at_flip = 0
 if resolved < 0.5
-  echo "column_sense: a search run did not resolve"
-  quit 1
+  set at_flip = 1
 end
 let split_now = bl_at_se - blb_at_se
-let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+let sign_now = (out_late - outb_late) / (abs(out_late - outb_late) + 1e-12)
 set trial_split = $&split_now
 set trial_sign = $&sign_now
-* against: decides against the read; along: decides with it
+* against: decides against the read; along: decides with it; a trial that leaves the latch
+* unresolved when sense_enable falls lies at the flip
+set found = 0
+if $at_flip = 1
+  set along_x = 0
+  set against_x = 0
+  set along_split = $trial_split
+  set against_split = $trial_split
+  set found = 1
+end
 if $trial_sign = $sign0
   set along_x = 0
   set along_split = $trial_split
@@ -265,7 +274,6 @@ else
 end
 
 set step = 2e-6
-set found = 0
 while $found = 0
   let next_x = $direction * $step
   set trial_x = $&next_x
@@ -275,12 +283,14 @@ while $found = 0
     alterparam sink_bl = $trial_x
   end
   reset
-  alter $open_side = 3
+  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 0.25n
-  set decide_at = $&decide
   set se_at = $&se_time
+  meas tran se_fall when v(sense_enable)=$half_value fall=1 td=$se_at
+  let decide = se_fall - 30p
+  set decide_at = $&decide
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
@@ -291,14 +301,19 @@ while $found = 0
     quit 1
   end
   let resolved = abs(out_late - outb_late) / $vdd_value
+  set at_flip = 0
   if resolved < 0.5
-    echo "column_sense: a search run did not resolve"
-    quit 1
+    set at_flip = 1
   end
   let split_now = bl_at_se - blb_at_se
-  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+  let sign_now = (out_late - outb_late) / (abs(out_late - outb_late) + 1e-12)
   set trial_split = $&split_now
   set trial_sign = $&sign_now
+  if $at_flip = 1
+    set along_split = $trial_split
+    set against_split = $trial_split
+    set found = 1
+  end
   if $direction > 0
     if $trial_sign = $sign0
       set along_x = $trial_x
@@ -346,12 +361,14 @@ while $width_value > 2e-3
     alterparam sink_bl = $trial_x
   end
   reset
-  alter $open_side = 3
+  alter @m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
+  alter @m.xcol.xcell0.xright.xpg.msky130_fd_pr__nfet_01v8[delvto] = 3
   tran 100p $stop
   meas tran se_time when v(sense_enable)=$half_value rise=1 td=$start
-  let decide = se_time + 0.25n
-  set decide_at = $&decide
   set se_at = $&se_time
+  meas tran se_fall when v(sense_enable)=$half_value fall=1 td=$se_at
+  let decide = se_fall - 30p
+  set decide_at = $&decide
   meas tran bl_at_se find v(bl) at=$se_at
   meas tran blb_at_se find v(blb) at=$se_at
   meas tran out_late find v(sa_out) at=$decide_at
@@ -362,12 +379,12 @@ while $width_value > 2e-3
     quit 1
   end
   let resolved = abs(out_late - outb_late) / $vdd_value
+  set at_flip = 0
   if resolved < 0.5
-    echo "column_sense: a search run did not resolve"
-    quit 1
+    set at_flip = 1
   end
   let split_now = bl_at_se - blb_at_se
-  let sign_now = (out_late - outb_late) / abs(out_late - outb_late)
+  let sign_now = (out_late - outb_late) / (abs(out_late - outb_late) + 1e-12)
   set trial_split = $&split_now
   set trial_sign = $&sign_now
   if $trial_sign = $sign0
@@ -375,6 +392,10 @@ while $width_value > 2e-3
     set along_split = $trial_split
   else
     set against_x = $trial_x
+    set against_split = $trial_split
+  end
+  if $at_flip = 1
+    set along_split = $trial_split
     set against_split = $trial_split
   end
   let width = abs($along_split - $against_split)

@@ -144,20 +144,21 @@ other bitline, and its decisions were monotonic on that sample. The large dynami
 not explained yet. It does not threaten a read, because every read splits the bitlines by
 1.6 V or more before sense_enable.
 
-Offset search defects still open
---------------------------------
+Offset search defects
+---------------------
 
 Moving the search's sinks to a window that ends before sense_enable made the split settled
-when the latch samples it, and where the search completes the offsets now look like the latch
-(at tt, sigma near 8 mV, as in the column bench's static search). Two defects remain in the
-committed bench, both seen in the CI run recorded in the README:
+when the latch samples it. Two defects were then seen in a CI run of all 200 samples:
 
 * The cell under test is read in whatever state it takes at power-up, and switching one of
-  its access devices off changes that state in some samples. The side that the read kept high
-  is then pulled low by the cell in every search run, and the search ends at a split of
-  -420 to -660 mV (about half the ff_hot samples). Switching off both access devices makes
-  the search independent of the cell's state.
-* Near the flip the latch is still unresolved 0.25 ns after sense_enable, and the run stops
-  with "a search run did not resolve" (every fnsp_hot sample and part of tt, ss_cold and
-  snfp_cold). The decision should be read just before sense_enable falls, and a trial that
-  is still unresolved then lies at the flip within the search's resolution.
+  its access devices off changed that state in some samples. The side that the read kept high
+  was then pulled low by the cell in every search run, and the search ended at a split of
+  -420 to -660 mV (about half the ff_hot samples). Both access devices are now switched off,
+  so the search does not depend on the cell's state.
+* Near the flip the latch was still unresolved 0.25 ns after sense_enable, and the run
+  stopped (every fnsp_hot sample and part of tt, ss_cold and snfp_cold). The decision is now
+  read 30 ps before sense_enable falls, and a trial that is still unresolved then is taken as
+  the flip, within the search's resolution.
+
+With both changes a two-sample run at each corner found offsets from -15 to +9 mV, in line
+with the 8 to 9 mV sigma of the column bench's static search.
