@@ -28,11 +28,12 @@ length does not depend on the clock's duty cycle.
  +-----------------+                hd nor2 latches --> dout[15:0]
 ```
 
-The registered address (row_addr) feeds the decoder, so the pins may move right after the
-edge. The macro has no feedback amplifier and no self-biased block, so there is no loop
+The registered address (row_addr) feeds the decoder, so the pins may move once the 1 ns hold
+time after the edge has passed. The macro has no feedback amplifier and no self-biased block, so there is no loop
 stability or start-up of a bias to show. The one state that must start itself is the cycle
-flop, which a power-up pulse clears through the replica path (macro_function ramps vdd from
-0 and idles two cycles before its test).
+flop, which clears itself through the replica path if it powers up set. macro_function ramps
+vdd from 0 and idles two cycles with cs low before its test, and no wordline pulse occurs in those
+cycles at any corner. The bench does not record whether the flop came up set in the ramp.
 
 ## Ports
 
@@ -51,7 +52,44 @@ function run uses. Setup and hold have not been searched yet (see the pending li
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic: the cells are not drawn yet, so no row has an extracted
+netlist behind it, although the specification asks for one on read access, the sense margin
+and the fresh critical charge. The run is the CI run (`make check` on a clean clone) of
+commit b0f0e24 (38 min on 8 cores, ending SIGNOFF OPEN).
+
+| Row | Limit | Figure | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | schematic | met |
+| function: bit errors at every corner | 0 | 0 of 512 | all five | schematic | met |
+| read_access: clk to dout | 5 ns | 2.67 ns | ss_cold | schematic (extracted column asked) | met on the schematic |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.0113 | ss_cold | schematic (extracted column asked) | met on the schematic |
+| read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic | met |
+| write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic | met |
+| qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 14.19 fC | fnsp_hot | schematic (extracted cell asked) | met on the schematic |
+| qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic | met |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 139.9 uA | tt | schematic | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.496 uA | ff_hot | schematic | met |
+| model_access | 15% | | | | not built |
+| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | | | | not built |
+
+The project's own rows all hold in the same run: one wordline pulse in every active cycle
+with cs held high across the edges, no pulse on a row other than the addressed one while
+the inputs move 1 ns after each edge, no pulse in the idle cycles after the vdd ramp, a
+15.9% pull-up current drop for the 60 mV aging shift at ss_cold, and an access device at
+least 3.2 times as strong as the pull-up at every corner. Printed at every corner, the supply
+current ranges from 119 to 169 uA (ff_hot) and the standby leakage from 0.016 to 0.50 uA, of
+which the array is 0.14 uA at ff_hot. Note that the kit's gate netlists carry no junction
+areas, so the periphery's junction leakage is missing from the standby figure.
+
+The critical charge against tau and pattern at tt is in doc/qcrit_tt.csv (`make qcrit`).
+At tt the fresh cell needs 12.7, 17.4 and 26.7 fC at tau of 3, 33 and 90 ps, and the worst
+aged ratio there is 0.923 (case 1a).
+
+Every read splits the bitlines fully before sense_enable (1.48 to 1.80 V at every corner),
+because the replica path takes longer than the cell needs to move a bitline by 100 mV. The
+sense offset that column_sense finds in the same samples has a sigma of 7.9 to 11 mV at four
+corners and 18.2 mV at ss_cold (worst sample 55.6 mV there), so the split is about 90 sigma. The
+open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
