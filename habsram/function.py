@@ -1,8 +1,8 @@
-"""Figures of the macro benches from their waveform tables.
+"""Figures of macro_function from its waveform table.
 
-python3 -m habsram.function function|power|standby, run by signoff as the benches' post
-step in $SIGNOFF_DIR. Each bench deck writes macro.dat with wrdata (one time column, then
-clk, dout15..dout0 and wl0..wl15 for the function bench).
+python3 -m habsram.function function, run by signoff as the bench's post step in
+$SIGNOFF_DIR. The deck writes macro.dat with wrdata: one time column, then clk, dout0..dout15
+and wl0..wl15.
 """
 
 import bisect
@@ -150,32 +150,20 @@ def check_function(table, vdd, cycles):
     }
 
 
-def average_current(table, supply, start, stop):
-    """Mean of the current drawn from a supply over [start, stop], by trapezoids."""
-    time = table["time"]
-    current = column(table, supply)
-    charge = 0.0
-    for index in range(1, len(time)):
-        t0, t1 = max(time[index - 1], start), min(time[index], stop)
-        if t1 <= t0:
-            continue
-        i0 = value_at(time, current, t0)
-        i1 = value_at(time, current, t1)
-        charge += 0.5 * (i0 + i1) * (t1 - t0)
-    return charge / (stop - start)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("function",):
         print("usage: python3 -m habsram.function function", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         table = read_table(os.path.join(folder, DATA))
         figures = check_function(table, vdd, sequence.function_sequence())
-    except (KeyError, CheckError) as exc:
+    except KeyError as exc:
+        print(f"function: {exc.args[0]} is not set", file=sys.stderr)
+        return 1
+    except CheckError as exc:
         print(f"function: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():
