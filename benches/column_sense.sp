@@ -195,7 +195,6 @@ if resolved < 0.5
 end
 set split0 = $&split
 set sign0 = $&decision
-meas tran se_fall when v(sense_enable)=half fall=1 td=$se_at
 
 * sink window, from the read's own timing
 meas tran release when v(precharge_n)=half rise=1 td=$start
