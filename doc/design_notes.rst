@@ -162,3 +162,28 @@ when the latch samples it. Two defects were then seen in a CI run of all 200 sam
 
 With both changes a two-sample run at each corner found offsets from -15 to +9 mV, in line
 with the 8 to 9 mV sigma of the column bench's static search.
+
+Critical charge search left undecided
+-------------------------------------
+
+In the first full signoff run, qcrit_aging stopped at ss_cold and snfp_cold because a strike
+within 0.5% of the threshold at tau 3 ps left the cell near its metastable point 1.5 ns after
+the pulse (0.69 V against 0.61 V). Such a run is an error by design, never a hold. The strike
+runs now last 5 ns after the pulse with a 5 ps step bound (the PWL corners are breakpoints, so
+the pulse is still resolved), and both corners settle. The tt figures did not move.
+
+Sense decision read too late at ff_hot
+--------------------------------------
+
+column_sense first read the sense decision 1 ns after sense_enable rose. At ff_hot the sense
+pulse is shorter than that, so the latch had already been released and every read was
+reported as unresolved. The decision is now read 30 ps before sense_enable falls, and the
+bench fails if sense_enable is already low then.
+
+Function table one edge short
+-----------------------------
+
+The first macro_function post step rejected its own table: the checker wanted the waveform to
+reach a full period after the last edge, but the buffered clock arrives about 0.1 ns after the
+source edge and the run stopped at 1380 ns. The checker now needs the table only up to where
+it samples dout (1 ns before each cycle ends), and the run goes to 1382 ns.
