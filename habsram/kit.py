@@ -1,16 +1,34 @@
 """SKY130 model header for runs made outside signoff (tests and make targets)."""
 
 import os
+import tomllib
 
-CORNERS = {
-    "tt": ("tt", 1.80, 27, "nom"),
-    "ss_cold": ("ss", 1.62, -40, "high"),
-    "ff_hot": ("ff", 1.98, 125, "low"),
-    "fnsp_hot": ("sf", 1.62, 125, "nom"),
-    "snfp_cold": ("fs", 1.62, -40, "nom"),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "habsram16.limits.toml")
 
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corners(path=LIMITS):
+    """The locked corners as {name: (process, vdd, temp, rc)}, read from the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise RuntimeError(f"{path}: {exc}") from exc
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            name = entry["name"]
+            found[name] = (entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                           entry.get("res", "nom"))
+        except KeyError as exc:
+            raise RuntimeError(f"{path}: a corner lacks {exc}") from exc
+        if found[name][3] not in RESCAP:
+            raise RuntimeError(f"{path}: corner {name} has res {found[name][3]!r}")
+    if not found:
+        raise RuntimeError(f"{path}: no [[corner]] tables")
+    return found
 
 
 def pdk_root():
@@ -23,9 +41,12 @@ def pdk_root():
     return combined
 
 
-def model_header(corner, seed=None):
+def model_header(corner, seed=None, path=LIMITS):
     """Header text for a corner of the specification; a seed turns the kit's mismatch on."""
-    process, vdd, temp, rc = CORNERS[corner]
+    table = corners(path)
+    if corner not in table:
+        raise RuntimeError(f"{path}: no corner {corner}")
+    process, vdd, temp, rc = table[corner]
     combined = pdk_root()
     mismatch = 0 if seed is None else 1
     lines = [
