@@ -1,15 +1,16 @@
 """Critical charge benches: python3 -m habsram.qcrit fresh|aging.
 
 Run by signoff as command benches. Each Qcrit step is one ngspice process, with the corner's
-header from $SIGNOFF_HEADER, in its own file under $SIGNOFF_DIR. Figures go to standard output
-as `name = number`; a failed run exits non-zero.
+header from $SIGNOFF_HEADER, in its own file under $SIGNOFF_DIR. The fresh bench takes the
+column from $SIGNOFF_NETLIST (extracted once drawn); the aging bench keeps the schematic cell.
+Figures go to standard output as `name = number`; a failed run exits non-zero.
 """
 
 import argparse
 import os
 import sys
 
-from . import aging, ngspice, pulse, search
+from . import aging, netlist, ngspice, pulse, search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -104,14 +105,20 @@ BITCELL = "\n".join(
     ]
 )
 
-# Idle column: precharge on, wordlines, sense and write off.
-COLUMN = "\n".join(
-    [
-        include("bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column"),
-        "xcol bl blb " + " ".join(["0"] * 16) + " 0 0 0 0 sa_out sa_outb vdd 0 column",
-        "vdd vdd 0 {vdd}",
-    ]
-)
+def column_deck(path):
+    """Idle column from the listed netlist: precharge on, wordlines, sense and write off."""
+    return "\n".join(
+        [
+            f".include {path}",
+            "xcol bl blb " + " ".join(["0"] * 16) + " 0 0 0 0 sa_out sa_outb vdd 0 column",
+            "vdd vdd 0 {vdd}",
+        ]
+    )
+
+
+def column_net(text, path):
+    return "xcol." + netlist.resolve(text, "column", path)
+
 
 LEFT_PULL_UP = "xcell.xleft.xpu"
 RIGHT_PULL_UP = "xcell.xright.xpu"
@@ -154,11 +161,20 @@ def aging_bench(header, vdd, folder):
     return figures
 
 
-def fresh_bench(header, vdd, folder):
+def fresh_bench(header, vdd, folder, cells):
+    """Both states of the farthest cell of the column, on whichever netlist signoff lists.
+
+    The extracted column is flat, so xcell15.q may be xcell15_q there; a net found in
+    neither form fails the bench.
+    """
     tau = 33 * PICO
+    text = netlist.read(cells)
+    q = column_net(text, "xcell15.q")
+    qb = column_net(text, "xcell15.qb")
+    deck = column_deck(cells)
     states = {
-        "q1": Strike(COLUMN, True, "xcol.xcell15.q", "xcol.xcell15.qb"),
-        "q0": Strike(COLUMN, False, "xcol.xcell15.qb", "xcol.xcell15.q"),
+        "q1": Strike(deck, True, q, qb),
+        "q0": Strike(deck, False, qb, q),
     }
     results = {
         state: critical_charge(strike, header, vdd, folder, f"column_{state}", tau)
@@ -177,15 +193,20 @@ def main(argv=None):
     header = os.environ.get("SIGNOFF_HEADER")
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
+    cells = os.environ.get("SIGNOFF_NETLIST")
     if not header or not os.path.exists(header) or not folder or not vdd:
         print("qcrit: SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
+    if args.bench == "fresh" and not cells:
+        print("qcrit: the fresh bench takes the column from SIGNOFF_NETLIST", file=sys.stderr)
+        return 2
 
     try:
-        figures = (fresh_bench if args.bench == "fresh" else aging_bench)(
-            header, float(vdd), folder
-        )
-    except (ngspice.SimulationError, search.SearchError) as exc:
+        if args.bench == "fresh":
+            figures = fresh_bench(header, float(vdd), folder, cells)
+        else:
+            figures = aging_bench(header, float(vdd), folder)
+    except (ngspice.SimulationError, search.SearchError, netlist.NetError) as exc:
         print(f"qcrit: {exc}", file=sys.stderr)
         return 1
 
