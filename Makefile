@@ -4,8 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/habsram16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm test check
+.PHONY: macro qcrit snm power-corners test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -23,13 +25,32 @@ snm:
 	signoff sim $(CONFIG) cell_snm --corner $(CORNER) --samples 40
 	signoff sim $(CONFIG) cell_write --corner $(CORNER) --samples 40
 
+# Supply current and standby leakage at every corner; the rows hold at one corner each, so
+# CI runs these benches there alone and the full table is recorded in doc/
+power-corners:
+	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
+		--out build/signoff/power_corners
+	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
+
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed whole when all end.
 check: test
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS) || status=1; \
+	for run in $(SIGNOFF_RUNS); do \
+		echo "== $$run"; \
+		cat build/$$run.log; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== started signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	status=$$?; \
+	echo "== signoff run signoff/$*.toml ended: $$(tail -n 1 build/signoff-$*.log) (exit $$status)"; \
+	exit $$status
