@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners layout column-lvs column-pex column-png test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -32,11 +32,28 @@ power-corners:
 		--out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
 
+# Magic draws the column into build/layout and fails on a DRC error
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
+
+column-lvs: layout
+	signoff extract signoff/column.toml column
+	signoff run signoff/column.toml --only lvs
+
+column-pex: layout
+	signoff extract signoff/column.toml column
+
+column-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_column.py build/layout/column.gds doc/column_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed whole when all end.
-check: test
+check: test layout
 	@mkdir -p build
 	@status=0; \
 	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS) || status=1; \
