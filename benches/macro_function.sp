@@ -55,7 +55,9 @@ cload14 dout14 0 10f
 xload15 clk dout15 0 0 vdd_bench vdd_bench load_q15 sky130_fd_sc_hd__dfxtp_1
 cload15 dout15 0 10f
 
-.options klu
+* Device bypass skips re-evaluating devices whose terminals have not moved. It saved 19% of
+* the run and moved access_ns by less than 0.1% at tt and ss_cold (design notes).
+.options klu bypass=1
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .control
 * The internal step is bounded at 500 ps, and the truncation error control takes small

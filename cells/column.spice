@@ -19,43 +19,6 @@ xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
 
-* estimated wire capacitance until drawn, 2.6 um of metal at 0.15 fF/um a cell
-cbl0 bl vss 0.39f
-cblb0 blb vss 0.39f
-cbl1 bl vss 0.39f
-cblb1 blb vss 0.39f
-cbl2 bl vss 0.39f
-cblb2 blb vss 0.39f
-cbl3 bl vss 0.39f
-cblb3 blb vss 0.39f
-cbl4 bl vss 0.39f
-cblb4 blb vss 0.39f
-cbl5 bl vss 0.39f
-cblb5 blb vss 0.39f
-cbl6 bl vss 0.39f
-cblb6 blb vss 0.39f
-cbl7 bl vss 0.39f
-cblb7 blb vss 0.39f
-cbl8 bl vss 0.39f
-cblb8 blb vss 0.39f
-cbl9 bl vss 0.39f
-cblb9 blb vss 0.39f
-cbl10 bl vss 0.39f
-cblb10 blb vss 0.39f
-cbl11 bl vss 0.39f
-cblb11 blb vss 0.39f
-cbl12 bl vss 0.39f
-cblb12 blb vss 0.39f
-cbl13 bl vss 0.39f
-cblb13 blb vss 0.39f
-cbl14 bl vss 0.39f
-cblb14 blb vss 0.39f
-cbl15 bl vss 0.39f
-cblb15 blb vss 0.39f
-* estimated wire capacitance through the periphery, about 10 um
-cbl_periphery bl vss 1.5f
-cblb_periphery blb vss 1.5f
-
 * periphery
 xprecharge bl blb precharge_n vdd precharge
 xsense bl blb sense_enable sa_out sa_outb vdd vss sense_amp

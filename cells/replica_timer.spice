@@ -67,8 +67,10 @@ xtrip_p trip replica_bl vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=
 * minimum, it only returns trip low after the replica bitline is restored
 xtrip_n trip replica_bl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire capacitance until drawn, 16 cells of bitline
-cwire replica_bl vss 7f
+* wire as on the drawn column's bitline (15.1 fF on bl, extracted at tt)
+cwire replica_bl vss 15f
+* wire as on a drawn row's wordline (1.31 fF a column, extracted at tt), 16 columns
+cwire_dummy dummy_wl vss 21f
 * estimated periphery diffusion of a real column not modelled here (write driver, sense input)
 cperiphery replica_bl vss 3f
 .ends replica_timer

@@ -18,7 +18,4 @@ xn2 second first vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 
 xp3 wl second vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38
 * 0.1 ns fall, which ends the access before the precharge returns
 xn3 wl second vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-
-* estimated wire capacitance until drawn, 16 cells at 3 um and 0.15 fF/um
-cwire wl vss 7.2f
 .ends wordline_driver
