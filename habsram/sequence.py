@@ -68,5 +68,28 @@ def standby_sequence(writes=2):
     return cycles + [Cycle("idle")]
 
 
-def edge_time(index):
-    return FIRST_EDGE + index * PERIOD
+STARTUP_FIRST_EDGE = 10e-9
+STARTUP_ADDRESSES = (5, 10)
+
+
+def startup_sequence():
+    """An idle edge after the start, then a write and read of each checkerboard word.
+
+    The two addresses move every address bit. Each read but the last is followed by a write,
+    and every read after the first moves all 16 bits, so a read that loses its sense enable
+    before a write shows as 16 errors.
+    """
+    first, second = STARTUP_ADDRESSES
+    return [
+        Cycle("idle"),
+        Cycle("write", first, 0xAAAA),
+        Cycle("read", first, 0xAAAA),
+        Cycle("write", second, 0x5555),
+        Cycle("read", second, 0x5555),
+        Cycle("write", second, 0xAAAA),
+        Cycle("read", second, 0xAAAA),
+    ]
+
+
+def edge_time(index, first_edge=FIRST_EDGE):
+    return first_edge + index * PERIOD

@@ -1,6 +1,6 @@
 """PWL stimulus for the macro benches, driven into the pins through sky130_fd_sc_hd__buf_2.
 
-python3 -m habsram.stimulus function|power|standby OUT.sp
+python3 -m habsram.stimulus function|power|standby|startup OUT.sp
 """
 
 import sys
@@ -39,21 +39,21 @@ def waveform(changes):
     return " ".join(f"{t * 1e9:.4f}n {{{value}*vdd}}" for t, value in points)
 
 
-def clock_changes(edges):
+def clock_changes(edges, first_edge=sequence.FIRST_EDGE):
     changes = [(0.0, 0)]
     for index in range(edges):
-        rise = sequence.edge_time(index)
+        rise = sequence.edge_time(index, first_edge)
         changes += [(rise - EDGE / 2, 1), (rise + sequence.PERIOD / 2 - EDGE / 2, 0)]
     return changes
 
 
-def input_changes(cycles):
+def input_changes(cycles, first_edge=sequence.FIRST_EDGE, delay=sequence.HOLD):
     current = {name: 0 for name in INPUTS}
     changes = {name: [(0.0, 0)] for name in INPUTS}
     for index, cycle in enumerate(cycles):
         new = levels(cycle, current)
-        # cycle k's inputs arrive HOLD after edge k-1, so edge k samples them
-        time = 0.0 if index == 0 else sequence.edge_time(index - 1) + sequence.HOLD
+        # cycle k's inputs arrive delay after edge k-1, so edge k samples them
+        time = 0.0 if index == 0 else sequence.edge_time(index - 1, first_edge) + delay
         for name in INPUTS:
             if new[name] != current[name]:
                 changes[name].append((time - EDGE / 2, new[name]))
@@ -61,11 +61,11 @@ def input_changes(cycles):
     return changes
 
 
-def netlist(cycles, clock_edges=None):
+def netlist(cycles, clock_edges=None, first_edge=sequence.FIRST_EDGE, delay=sequence.HOLD):
     edges = len(cycles) if clock_edges is None else clock_edges
     lines = [f"* stimulus: {len(cycles)} cycles, {edges} clock edges (written by habsram.stimulus)"]
-    signals = {"clk": clock_changes(edges)}
-    signals.update(input_changes(cycles))
+    signals = {"clk": clock_changes(edges, first_edge)}
+    signals.update(input_changes(cycles, first_edge, delay))
     for name, changes in signals.items():
         lines.append(f"v{name}_source {name}_source 0 PWL({waveform(changes)})")
         lines.append(
@@ -75,20 +75,25 @@ def netlist(cycles, clock_edges=None):
 
 
 SEQUENCES = {
-    "function": lambda: (sequence.function_sequence(), None),
-    "power": lambda: (sequence.alternating_sequence(pairs=4), None),
-    "standby": lambda: (sequence.standby_sequence(), sequence.IDLE_CYCLES + 2),
+    "function": lambda: (sequence.function_sequence(), {}),
+    "power": lambda: (sequence.alternating_sequence(pairs=4), {}),
+    "standby": lambda: (sequence.standby_sequence(), {"clock_edges": sequence.IDLE_CYCLES + 2}),
+    "startup": lambda: (
+        sequence.startup_sequence(),
+        {"first_edge": sequence.STARTUP_FIRST_EDGE, "delay": sequence.PERIOD / 2},
+    ),
 }
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2 or argv[0] not in SEQUENCES:
-        print("usage: python3 -m habsram.stimulus function|power|standby OUT.sp", file=sys.stderr)
+        print("usage: python3 -m habsram.stimulus function|power|standby|startup OUT.sp",
+              file=sys.stderr)
         return 2
-    cycles, edges = SEQUENCES[argv[0]]()
+    cycles, options = SEQUENCES[argv[0]]()
     with open(argv[1], "w") as handle:
-        handle.write(netlist(cycles, edges))
+        handle.write(netlist(cycles, **options))
     return 0
 
 
