@@ -187,3 +187,240 @@ The first macro_function post step rejected its own table: the checker wanted th
 reach a full period after the last edge, but the buffered clock arrives about 0.1 ns after the
 source edge and the run stopped at 1380 ns. The checker now needs the table only up to where
 it samples dout (1 ns before each cycle ends), and the run goes to 1382 ns.
+
+Magic drew into the kit's SRAM cells
+------------------------------------
+
+The kit's Magic start-up file puts its SRAM macro library on the cell search path, and that
+library has cells named write_driver and sense_amp. The first column script loaded those and
+drew our devices on top of the kit's, so LVS found devices that the schematic lacks. The layout
+scripts now search only the build folder (``path search .``) and empty every cell before
+drawing it.
+
+Comparisons in a control block
+------------------------------
+
+In column_write_read, ``let fail = q < low`` wrote a file named ``low``, because ngspice takes
+``<`` and ``>`` in a control line as redirection. The bench compares with ``lt`` and ``gt``.
+
+Wire loads of the drawn column
+------------------------------
+
+The schematic carried an estimate of 7.7 fF of bitline wire (0.39 fF a cell and 1.5 fF through
+the periphery) and 7.2 fF of wire on each wordline. The drawn column, extracted at tt, has
+15.1 fF on bl and 15.6 fF on blb, and 1.31 fF of wordline a column, so 21 fF on a row of 16
+columns. The estimates have left cells/column.spice and cells/wordline_driver.spice, since every
+bench now simulates the extracted column, which holds the real wire. The replica bitline carries
+15 fF of wire like a drawn bitline, and the dummy wordline 21 fF like a drawn row, so the timer
+still tracks a real read. On the extracted column macro_function reads in 2.807 ns at ss_cold
+(``signoff sim signoff/habsram16.toml macro_function --corner ss_cold``), against 2.67 ns on
+the schematic with the estimates in the CI run of b0f0e24.
+
+Device bypass in macro_function
+-------------------------------
+
+The extracted column made macro_function the longest bench in CI, at 748 CPU-s for tt alone.
+With ``.options bypass=1`` ngspice skips re-evaluating a device whose terminal voltages have not
+moved since the last iteration, and most of the 16 columns sit still in any one cycle. The tt
+run then took 617 CPU-s and read in 1.703 ns against 1.704 ns, and ss_cold took 605 against 756
+CPU-s and read in 2.8067 against 2.807 ns (``signoff sim signoff/habsram16.toml macro_function
+--corner tt`` and ``--corner ss_cold``, extracted column, one core each).
+
+Where a macro run spends its time
+---------------------------------
+
+A profile of one setup_hold round (344 ns of the whole macro at tt, ngspice ``rusage all``)
+took 320 s. Parsing and subcircuit expansion took 20 to 30 s, because the kit's continuous
+models expand the deck to about 607,000 lines, and the operating point about 1 s. The transient
+took the rest: 1804 timepoints (311 rejected) and 9195 iterations, in which loading the matrix,
+that is evaluating the devices, took 245 s, factoring 22 s and solving 6 s. Gear integration in
+place of the trapezoidal rule needed 2050 accepted timepoints and took 352 s. So a whole-macro
+bench costs in proportion to its clock edges, and its CPU time is cut by running fewer edges,
+never by a looser tolerance.
+
+Systematic offset of the drawn sense amplifier
+----------------------------------------------
+
+The latch of the drawn sense amplifier favoured sa_out. Fits of the offset along bl - blb over
+40 samples gave a fixed part of -8.35 mV at tt (run me_column_sense_tt, ``signoff sim
+signoff/habsram16.toml column_sense --corner tt``) and -8.14 mV at ss_cold (run
+sense_base_ss_cold, the same command with ``--corner ss_cold``), both on the extracted
+column, and none on the schematic (0.00 mV in runs sense_schematic_tt and
+sense_schematic_ss_cold).
+
+The cause was the wiring of the sense pair's gates. The two metal1 crossovers from the gates
+to the opposite outputs sit one above the other. The upper one belonged to sa_out and ran
+0.35 um from the sense_enable strap of the isolation gates for about 0.8 um, and it shielded
+the lower one (sa_outb) from the strap. The sa_out gate also carried both drawn poly
+extensions, the one of the pull-up over the well and the one of the sense device over the
+substrate. With sa_out's coupling to sense_enable and to the supplies set to sa_outb's values
+in the extracted netlist, tt sample 1 moved from -11.77 mV to -3.57 mV, close to its offset
+without the fixed part (-3.42 mV). The sense_enable coupling alone moved it to -6.10 mV.
+
+In layout/sense_amp.tcl the sense pair's gate contacts are now mirrored against the pull-ups'.
+The left sense device carries the drawn poly extension, so each output has one extension, and
+the upper crossover is sa_outb's. A sense_enable stub in metal1 is drawn below the lower
+crossover, tied to the sense_enable line in metal2 that already runs down to the tail. Its
+spacing (centre at y = -6.98 um in the cell) was set from the extraction so that both outputs
+see the same coupling to sense_enable. The column's area and port order did not change
+(460.69 um2, run sensefix_column, ``signoff run signoff/column.toml --out
+build/signoff/sensefix_column``, SIGNOFF PASS).
+
+The capacitances below are from ``signoff extract signoff/column.toml column`` (extracted
+column, capacitance only), summed over every capacitor between the two nets. The supplies
+are vdd and vss together.
+
+==========================  ===========  ===========  ===========  ===========
+Capacitance (fF)            sa_out       sa_outb      sa_out       sa_outb
+                            before       before       after        after
+==========================  ===========  ===========  ===========  ===========
+to sense_enable             0.525        0.444        0.609        0.602
+to vdd                      0.833        0.557        0.816        0.570
+to vss                      0.468        0.638        0.417        0.677
+to the supplies             1.302        1.196        1.234        1.247
+total                       3.286        3.106        3.293        3.292
+==========================  ===========  ===========  ===========  ===========
+
+The outputs now differ by 1.3% to sense_enable, 1.1% to the supplies and 0.04% in total. The
+vdd and vss shares still differ, because the vdd strap in metal3 runs over sa_out and the vss
+strap over sa_outb. Both are AC ground for the latch. The stub adds about 0.08 fF of
+sense_enable coupling to each output, in common mode.
+
+With this layout and the read from stored cells (below), the fixed part of the offset along
+bl - blb is +0.11 mV at tt (run sensefix_tt, ``signoff sim signoff/habsram16.toml column_sense
+--corner tt -j 2``) and +0.07 mV at ss_cold (run sensefix_ss_cold, the same command with
+``--corner ss_cold``), both on the extracted column.
+
+Read from stored cells
+----------------------
+
+The read deck used to ramp the supply from 0 V and let every cell power up into the state that
+its own mismatch favoured. At ss_cold some cells were still near mid-rail when the read clock
+came. In run sense_ss_cold (extracted column), 34 of the 40 samples had a cell of the column
+with a node between 20% and 80% of vdd 100 ps before the clock edge, and in 5 of them it was
+the read cell. The read direction of a sample also depended on it, so 36 samples read one way
+and 4 the other.
+
+The supplies are now at full value from t = 0, and the operating point holds every cell of
+the column and every other column's cell on the read row at a stored state with ``.ic`` on
+its q and qb nodes. The nodes are found by name in the listed netlist, as ``xcol.xcellN.q``
+on the schematic and ``xcol.xcellN_q`` on the flat extraction, and the deck is not written
+when one is missing. Row r of bit b holds bit b of the macro benches' checkerboard word for
+address r (0xAAAA on even rows, 0x5555 on odd ones), so the read cell holds 0 and every read
+pulls bl low. The output gating latch starts reset (latch low). The rest of the slice takes
+the state of its operating point, and check_idle still requires it idle 100 ps before the
+clock edge. A read that decides against the stored state now fails the sample.
+
+In runs sensefix_tt and sensefix_ss_cold no cell node of the column is between 20% and 80% of
+vdd 100 ps before the clock edge. Every cell node is within 0.01 mV of its rail there, and
+all 40 samples at each corner read in the stored direction.
+
+Sense offset
+------------
+
+The table gives the offsets of the runs on the extracted column after both changes, with the
+runs before them. The sigma and worst sample are those of the printed offset, which is taken
+along the read. The sense_margin figure is the sigma of the offset over the split.
+
+==================================  ========  ============  ==============  ============
+Run                                 Sigma     Worst sample  sense_margin    Fixed part
+                                    (mV)      (mV)          figure          (mV)
+==================================  ========  ============  ==============  ============
+sense_tt, before                    9.10      25.3          0.00591         -8.36
+sensefix_tt                         7.80      -17.05 (2)    0.00501         +0.11
+sense_ss_cold, before               10.08     26.4          0.00657         -8.16
+sensefix_ss_cold                    8.96      -22.86 (2)    0.00581         +0.07
+==================================  ========  ============  ==============  ============
+
+The worst sample's number is in parentheses. Taken along bl - blb, the sigma was 8.0 mV at tt
+and 9.1 mV at ss_cold before, and it is 7.8 and 9.0 mV now. The printed sigma fell further
+because the fixed part no longer shows up as spread through the samples that read the other
+way. The fixed part is the intercept of a straight-line fit of the offset along bl - blb on
+the threshold differences of the sense, pull-up, isolation and precharge pairs, which leaves
+a residual of 0.14 mV in both new runs.
+
+An earlier full run of the previous, deck-based column_sense on the schematic gave an offset
+sigma of 18.2 mV at ss_cold (worst sample 55.6 mV) and 7.9 to 11 mV at the other corners. The
+present bench does not show it. On the schematic at ss_cold the sigma is 6.94 mV (run
+sense_schematic_ss_cold, ``signoff sim signoff/habsram16.toml column_sense --corner ss_cold
+--schematic``, worst sample -16.7 mV, sense_margin figure 0.00425, read with the supply
+ramp). The old deck was not run again, so we do not know which of its differences made its
+ss_cold figure. It stepped at 100 ps with the default truncation error, read the decision
+30 ps before sense_enable fell, took an unresolved trial as the flip, and closed its
+bisection to 2 mV.
+
+The offset is carried by the sense pair alone. We added 10 mV to the delvto of one device at
+a time, on top of the sample's own value, and took the change of the offset along bl - blb
+against a run of the same sample without the step. Both corners are on the extracted column
+before the layout change (sample 1 of runs me_column_sense_tt and sense_base_ss_cold). The
+threshold sigma of each device is that of its 40 draws in those runs, and its share is the
+sigma times the change over the step.
+
+==========================  ============  ==========  ==========  ===========  ===========
+Device                      Sigma (mV)    tt change   tt share    ss_cold      ss_cold
+                                          (mV)        (mV)        change (mV)  share (mV)
+==========================  ============  ==========  ==========  ===========  ===========
+sense_amp xsense_out        6.4           -9.49       6.1         -10.36       6.6
+sense_amp xsense_outb       5.9           +9.53       5.6         +10.41       6.1
+sense_amp xpull_out         15.9          -0.06       0.09        -0.02        0.03
+sense_amp xisolate_bl       10.1          -0.27       0.27        +0.59        0.60
+sense_amp xisolate_blb      9.4           +0.33       0.31        -0.59        0.55
+sense_amp xtail (one half)  21.3          -0.03       0.06        0.00         0.00
+precharge xpull_bl          15.3          0.00        0.00        0.00         0.00
+precharge xequalise         26.2          0.00        0.00        +0.02        0.05
+write_driver xbl_enable     15.4          0.00        0.00        0.00         0.00
+==========================  ============  ==========  ==========  ===========  ===========
+
+The fits over 40 samples give the gains of the offset along bl - blb on the threshold
+difference of each pair (xsense_out less xsense_outb, xisolate_bl less xisolate_blb):
+
+=====================================  ==============  ===============  ==========
+Run                                    Sense pair      Isolation pair   Sigma
+                                       (mV/mV)         (mV/mV)          (mV)
+=====================================  ==============  ===============  ==========
+me_column_sense_tt, extracted          -0.97           -0.03            9.10
+sense_base_ss_cold, extracted          -1.06           +0.06            10.1
+sensefix_tt, extracted                 -0.95           -0.03            7.80
+sensefix_ss_cold, extracted            -1.04           +0.07            8.96
+sense_schematic_tt, schematic          -0.86           -0.10            6.20
+sense_schematic_ss_cold, schematic     -0.97           0.00             6.94
+=====================================  ==============  ===============  ==========
+
+The sigma is that of the printed offset. The schematic tt run is ``signoff sim
+signoff/habsram16.toml column_sense --corner tt --schematic``. The schematic runs predate the
+read from stored cells. At ss_cold the sense pair's gain rises by 9% to 14%, and the isolation
+pair's gain moves by about +0.1, so the sigma is 11 to 15% higher than at tt. We read this as
+the lower overdrive of a slow, cold corner at 1.62 V. No device pair is sized too small for
+its role, so the devices were not changed.
+
+Where the column_sense time goes
+--------------------------------
+
+A column_sense sample is one read of the read-path slice and three to five trials of the
+column alone. On tt sample 1 of the extracted column (deck of run me_column_sense_tt) the read
+took 12.7 s in a direct ngspice run on one core of the lightly loaded machine. About 5.3 s of
+that is ngspice's netlist loading and subcircuit expansion, before the first time point. The
+expansion grows faster than the device count (one-off decks of 850 and 1,700 kit nfets expand
+in 3.8 s and 13.9 s), and the slice has about 1,700 devices, so this part does not shrink
+unless the slice does. The read now starts from an operating point at full supply in place of
+a power-up ramp of about 360 Newton iterations (1.7 s). On ss_cold sample 1 of run
+sense_ss_cold, with the old extracted column and its deck changed by hand to the new start,
+the operating point needed dynamic gmin stepping and 217 iterations, about 1.0 s of analysis.
+The rest of the read, from the clock edge to its end at 7 ns, takes about 800 iterations. The
+tail after the decision costs about 0.5 s at tt.
+
+``trtol=1`` stays. On the same sample, sense_enable lands 3.7 ps from a read bounded at 5 ps
+(1,137 time points) with ``trtol=1`` (197 points), 11 ps away with ``trtol=2`` and 49 ps away
+with the default of 7. Without ``bypass=1`` the read needed fewer iterations (977 against
+1,173) but took longer (14.2 s against 12.7 s).
+
+A trial starts 100 ps before the clock edge, where check_idle has seen the slice idle, from an
+operating point with every undriven net of the column and its output gating held at the
+read's value there (``.ic``). A trial takes about 1.1 s (median wall time on the loaded
+machine), against about 1.35 s when each trial replayed the read from t = 0.
+
+The 40 samples took 797.4 CPU s (user and system), or 19.9 s a sample, at tt (run
+sensefix_tt) and 776.7 s, or 19.4 s a sample, at ss_cold (run sensefix_ss_cold), against
+851.8 s and 800.7 s in runs sense_tt and sense_ss_cold. All four ran on the extracted column
+on a loaded machine, with ``-j 2`` on two cores. Every new sample closed its search in three
+to five trials. The read holds the sample near 20 s, which is the budget of the CPU table.

@@ -47,21 +47,28 @@ foreach x {-0.7 0.7} {
 wire m1 0.23 -0.7 -5.27 0.7 -5.27
 
 # sense pair sharing the tail contact, dummies tied to vss
-device nfet_01v8 2 0.3 -0.295 -7.575 top
-device nfet_01v8 2 0.3 0.295 -7.575
-rect poly 0.145 -6.6 0.445 -5.85
-poly_contact 0.295 -5.85
+# The gate contacts mirror the pull-ups', so each output carries one poly extension.
+device nfet_01v8 2 0.3 -0.295 -7.575
+device nfet_01v8 2 0.3 0.295 -7.575 top
+rect poly -0.445 -6.6 -0.145 -5.85
+poly_contact -0.295 -5.85
 foreach x {-1.5 1.5} {
     device nfet_01v8 2 0.3 $x -7.575 top
     rect li [expr {$x - 0.38}] -10.95 [expr {$x + 0.38}] -6.13
     tap p $x -10.95
 }
-mcon -0.295 -6.3 h
-via1 0.48 -6.3
-wire m1 0.23 -0.295 -6.3 0.48 -6.3
-mcon 0.295 -5.85 h
-via1 -0.48 -5.85
-wire m1 0.23 -0.48 -5.85 0.295 -5.85
+mcon 0.295 -6.3 h
+via1 -0.48 -6.3
+wire m1 0.23 -0.48 -6.3 0.295 -6.3
+mcon -0.295 -5.85 h
+via1 0.48 -5.85
+wire m1 0.23 -0.295 -5.85 0.48 -5.85
+
+# The strap above couples to the upper gate crossover only, so a sense_enable stub is drawn
+# below the lower one. Its spacing was set from the extraction to give sa_out and sa_outb
+# the same coupling to sense_enable.
+via1 0 -6.98
+wire m1 0.23 -0.7 -6.98 0.7 -6.98
 
 # sa_out and sa_outb on metal2
 foreach side {-1 1} {
