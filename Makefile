@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners layout column-lvs column-pex column-png test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex column-png test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -31,6 +31,10 @@ power-corners:
 	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
 		--out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
+
+# Each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m habsram.crossings --jobs 2
 
 # Magic draws the column into build/layout and fails on a DRC error
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
