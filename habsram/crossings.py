@@ -96,7 +96,9 @@ def run(crossing, bench, config, samples, jobs):
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # only the files that the benches read
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "habsram",
+                            "layout", "signoff"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
