@@ -424,3 +424,57 @@ sensefix_tt) and 776.7 s, or 19.4 s a sample, at ss_cold (run sensefix_ss_cold),
 851.8 s and 800.7 s in runs sense_tt and sense_ss_cold. All four ran on the extracted column
 on a loaded machine, with ``-j 2`` on two cores. Every new sample closed its search in three
 to five trials. The read holds the sample near 20 s, which is the budget of the CPU table.
+
+Time step of the macro benches
+------------------------------
+
+macro_function bounds its step at 500 ps and leaves the truncation error at ngspice's default
+(trtol 7). Run at tt against a tenth of that bound, its access time moved by 1.8%, more than
+the 1% that a bound must keep, and a tighter truncation error moved it further. All four runs
+are ``signoff sim signoff/habsram16.toml macro_function --corner tt`` on the extracted column
+with device bypass, on a copy of the tree with the one line changed, each on one core of a
+machine that ran 3 to 8 other simulations:
+
+=====================================  ===========  =========
+Setting                                access (ns)  CPU (s)
+=====================================  ===========  =========
+500 ps bound, default trtol (CI)       1.703        617
+200 ps bound, default trtol            1.705        1119
+50 ps bound, default trtol             1.672        2146
+500 ps bound, trtol 2                  1.6275       1132
+500 ps bound, trtol 1                  1.6227       1409
+=====================================  ===========  =========
+
+The figure converges with the truncation error, not with the bound: trtol 2 and trtol 1
+agree within 0.3%, the same finding as the sense_enable timing of column_sense's read, which
+runs at trtol 1. With the default, the self-timed path's slow replica ramp is taken in steps
+that are too long, so every access comes out about 80 ps (4.6%) late at tt. The error lies on
+the safe side of read_access's 5 ns limit, which every corner meets by more than 2 ns, and
+trtol 2 would nearly double the CPU time of the longest bench in CI, which CI cannot carry
+within its 30 minutes. So CI keeps the default, and read_access and the access times that the
+README gives from CI are about 5% longer than the converged figure. The other macro benches
+(macro_startup, macro_power, setup_hold) run at the same tolerance.
+
+Setup and hold search
+---------------------
+
+setup_hold first closed its 16 searches to 40 ps in five rounds of 17 edges, one whole-macro
+run a round, and took 1412 CPU-s at tt (``signoff sim signoff/habsram16.toml setup_hold
+--corner tt``, extracted column), which CI could not carry at five corners. A round is now 14
+edges: the first test edge also loads every flop, the first read starts from a dout set by
+``.ic``, and the run stops 100 ps after the last check's window. Three rounds over brackets of
+960 ps close each search to 120 ps, and the bench prints that resolution. A first try with
+640 ps brackets, (-440, 200) ps for setup and (-160, 480) ps for hold, failed at ss_cold: a
+rising din bit arriving 360 ps after the edge at its source was still captured, so that search
+passed at every trial and the bench stopped, as it must when a threshold lies outside its
+bracket. The brackets are now (-720, 240) and (-240, 720) ps.
+
+The bench took 840, 917, 764, 1447 and 1413 CPU-s at tt, ss_cold, ff_hot, fnsp_hot and
+snfp_cold (one core each, on a machine that ran other simulations). The worst setup is
+-0.019 ns (ff_hot) and the worst hold 0.325 ns (ss_cold), from which the README states 0.2 and
+0.5 ns. One tt round run at a tenth of its 1 ns step bound gave the same pass or fail in all 16
+searches and the same pin offsets within 0.005 ps, but the primer read's dout came 1.2 to 1.5%
+later (1707 against 1687 ps), more than the 1% that a bound must keep. A 500 ps bound
+reproduced the 1 ns run there to 0.1 ps, so the move is not plain step convergence, and its
+cause was not found. No pass or fail depends on it, because the bench only needs dout within
+5 ns.

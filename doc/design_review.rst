@@ -4,8 +4,13 @@ Design review
 The plan was reviewed before any design work by reading the specification and the plan and
 working concrete cases by arithmetic from the kit's model and Liberty files. No circuit was
 simulated in the review. F1 to F12 were found in a first reading and R1 and R2 in a second one.
-The circuits carry every fix listed below, but the setup and hold search of R2 is not built. The last column names the bench or test that now shows the case, and says
-so plainly where that bench does not exist yet (those items are on ``signoff/pending``).
+The circuits carry every fix listed below. The last column names the bench or test that now
+shows the case.
+
+The first landing was then read again as a designer would read it (netlists, benches, CI logs
+and read waveforms), together with the plans for the model and the March C- controller. That
+reading gave G1 to G6 in the second table, with two repairs of the CI script and the corner
+table (C1, C2) that came up in the same pass.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +43,8 @@ so plainly where that bench does not exist yet (those items are on ``signoff/pen
      - The cycle flop is a dfrtp clocked by clk with D = cs and reset from ``done``, so an edge
        sets it once.
      - macro_function holds cs high for 66 edges and counts wordline pulses a cycle (rows
-       wordline_once_per_edge, wordline_every_cycle), supply_current
+       wordline_once_per_edge, wordline_every_cycle), supply_current; macro_startup starts
+       the flop set (G6)
    * - F4
      - After the first checkerboard pass dout holds word 15, which equals the inverse
        pattern's word 0, so a read that never fired passes.
@@ -46,7 +52,9 @@ so plainly where that bench does not exist yet (those items are on ``signoff/pen
      - A write and read set dout first, the second pass reads 15 down to 0, and every read must
        move all 16 bits. A missing edge counts as an error and access is timed from each read's
        own edge.
-     - macro_function, tests/test_function.py (missing read, wrong bit, slow read)
+     - macro_function, tests/test_function.py (missing read, wrong bit, slow read);
+       macro_startup reads the same way, and the planted fault fault_missing_read, which
+       leaves reads without sense_enable, must fail its row startup_bit_errors
    * - F5
      - With sense_enable low a sense output follows a written bitline down to about
        ``|Vtp|``, near the threshold of an output latch fed directly.
@@ -115,6 +123,93 @@ so plainly where that bench does not exist yet (those items are on ``signoff/pen
      - Setup and hold of cs, we, addr and din are neither stated nor measured, so neither a
        user nor the March C- controller's constraints can time the macro.
      - major
-     - The hold time is stated as 1 ns and every function run moves the inputs exactly then.
-       A bench that searches setup and hold of each input at every corner is not built yet.
-     - macro_function (hold at 1 ns only); the setup and hold search is on signoff/pending
+     - setup_hold searches setup and hold of each input group and data edge at every corner
+       on the whole macro. The README states 0.2 ns setup and 0.5 ns hold.
+     - setup_hold at five corners (rows setup_time and hold_time)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - CI took 36 to 38 minutes on 8 cores against its 30. column_sense cost 79 s a sample
+       over 200 samples, each macro_function corner 13 to 16 minutes, and macro_power and
+       macro_standby ran at five corners for rows that hold at one. Faults aimed at
+       macro_function would add a whole macro run after every other check.
+     - blocking
+     - column_sense is a Python search, one ngspice process a trial, with the column alone in
+       each trial, at about 20 s a sample. macro_function uses device bypass, checked against
+       a run without it. macro_power and macro_standby run in CI at their rows' corners, and
+       ``make power-corners`` records the others in doc/power_corners.csv. The planted
+       circuit fault aims at the short macro_startup bench, ``make check`` runs the
+       configurations side by side, and setup_hold closes its searches in three rounds of one
+       macro run each. No row, corner, sample count or stimulus was cut.
+     - CI_TIME_PLACEHOLDER
+   * - G2
+     - qcrit_fresh included cells/*.spice itself, and column_sense switched the read cell off
+       by altering device parameters by name. On the drawn column the first would keep
+       simulating the schematic, and the second would fail or miss the cell.
+     - blocking
+     - qcrit_fresh and column_sense take the column from ``$SIGNOFF_NETLIST`` (cell
+       ``column``) and find their nets by name in a flat or hierarchical netlist, failing on a
+       missing net. The offset search takes the read cell off the bitlines through its
+       wordline port, and each trial checks that the bitline it does not pull stays put.
+     - qcrit_fresh and sense_margin on the extracted column at five corners; tests in
+       tests/test_netlist.py and tests/test_sense.py
+   * - G3
+     - wl_enable trails the slowest predecoded line by 70 to 100 ps, so a setup time taken
+       from a flop's clock-to-q push-out would let the previous row fire.
+     - major
+     - setup_hold searches setup and hold of cs, we, addr and din at the pins, per data edge,
+       with the decoder, every wordline driver and its row in the bench. An input passes only
+       with a correct access, the right word written, the right dout and no other wordline
+       above 10% of vdd. The README states the limits with a margin, and project rows hold the
+       bench to them.
+     - setup_hold at five corners (rows setup_time and hold_time)
+   * - G4
+     - A model fed by a parameter file that another bench writes would leave the March C-
+       bench without it in a clean run, and a fault rerun of that bench alone would crash.
+     - major
+     - To be respected when the model is built: the model takes its parameter file's path as
+       an argument, the March C- bench uses a committed file typed from the README's stated
+       figures.
+     - not built; the model and the controller are on ``signoff/pending`` (model,
+       march_controller)
+   * - G5
+     - A model check built from segments of one reference slice adds up to that slice
+       whatever the model does, and both states of the cell have the same critical charge, so
+       swapped states would pass.
+     - major
+     - To be respected when the model is built: the self-timed path is its own block, each
+       block is simulated in its own deck, the reference is an independent read of the whole
+       macro, and the strike task is tested with unequal per-state values.
+     - not built; on ``signoff/pending`` (model_access, fault_model_figure)
+   * - G6
+     - No bench forced the cycle flop to power up set, so F3's claim that it clears itself
+       through the replica path was never shown.
+     - major
+     - macro_startup starts the macro with the flop's own state node set, and shows the clear,
+       no further wordline pulse, and a correct write and read of 0xAAAA and 0x5555 at two
+       addresses. The planted circuit fault fault_missing_read aims at its bit-error row.
+     - macro_startup at five corners (rows startup_clears, startup_no_extra_pulse,
+       startup_bit_errors); fault_missing_read
+   * - C1
+     - .ci/run checked for ngspice and signoff and stopped, and installed nothing.
+     - major
+     - .ci/run installs the Debian packages it uses (make, patch) with apt-get when they are
+       missing and the pinned Python packages of requirements.txt, and stops with a clear
+       message for what comes with the machine (the kit, signoff, ngspice, Magic, netgen,
+       KLayout).
+     - the CI run on a clean clone with an empty HOME
+   * - C2
+     - habsram/kit.py typed the locked corners a second time, so they could drift from the
+       lock.
+     - minor
+     - kit.py reads the corners from signoff/habsram16.limits.toml.
+     - tests/test_kit.py
+

@@ -28,12 +28,14 @@ length does not depend on the clock's duty cycle.
  +-----------------+                hd nor2 latches --> dout[15:0]
 ```
 
-The registered address (row_addr) feeds the decoder, so the pins may move once the 1 ns hold
-time after the edge has passed. The macro has no feedback amplifier and no self-biased block, so there is no loop
-stability or start-up of a bias to show. The one state that must start itself is the cycle
-flop, which clears itself through the replica path if it powers up set. macro_function ramps
-vdd from 0 and idles two cycles with cs low before its test, and no wordline pulse occurs in those
-cycles at any corner. The bench does not record whether the flop came up set in the ramp.
+The registered address (row_addr) feeds the decoder, so the pins may move once the hold time
+after the edge has passed. The macro has no feedback amplifier and no self-biased block, so
+there is no loop stability or start-up of a bias to show. The one state that must start itself
+is the cycle flop, which clears itself through the replica path if it powers up set.
+macro_startup starts the macro with the flop's slave latch set through its own internal nodes
+and shows the clear within one replica cycle, no wordline pulse after it, and a clean write and
+read of 0xAAAA and 0x5555 at two addresses. macro_function also ramps vdd from 0 and idles two
+cycles with cs low before its test, and no wordline pulse occurs in those cycles.
 
 ## Ports
 
@@ -47,8 +49,14 @@ cycles at any corner. The bench does not record whether the flop came up set in 
 | dout15..dout0 | output | read data, valid at most 5 ns after the rising edge of a read, held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Inputs must be held for 1 ns after the rising edge at the pins. That is the hold time every
-function run uses. Setup and hold have not been searched yet (see the pending list).
+cs, we, addr and din must be stable from 0.2 ns before to 0.5 ns after the rising clk edge at
+the pins. setup_hold finds each input group's setup and hold for either data edge on the whole
+macro, and an input counts as captured only when the access is correct: the right word
+written, the right dout, and no other wordline above 10% of vdd. Its worst figures over the five
+corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after the edge) and
+a hold of 0.325 ns (ss_cold), found to 0.12 ns (`signoff sim signoff/habsram16.toml setup_hold
+--corner X`, extracted column, one run a corner). The function benches move their inputs 1 ns
+after the edge.
 
 ## Results
 
@@ -96,9 +104,15 @@ open rows and parts are listed with their reasons in `signoff/pending`, which CI
 | Command | What it does |
 |---|---|
 | `make macro` | the whole macro at the typical corner, 66 cycles, with its figures |
-| `make check` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | the unit tests, then `signoff run` on every configuration in signoff/, side by side |
+| `make layout` | draws the column with Magic into build/layout and fails on a DRC error |
+| `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
+| `make column-pex` | the column's capacitance extraction, build/extracted/column.spice |
+| `make column-png` | the layout picture doc/column_layout.png |
 | `make qcrit CORNER=tt` | the critical charge against tau, pattern and aged case, kept in doc/ |
 | `make snm CORNER=tt` | read SNM and write margin, 40 mismatch samples |
+| `make power-corners` | supply current and standby leakage at every corner, into doc/power_corners.csv |
+| `make crossings` | each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Python 3 with pytest and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
@@ -110,8 +124,9 @@ SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block (habsram16.spice is written by make_habsram16.py) |
+| layout/ | Magic Tcl for each drawn block and the column, and the layout plot script |
 | benches/ | ngspice decks (the *_stimulus.sp files are written by habsram.stimulus) |
-| habsram/ | Python measurement code: strike pulse, ngspice runs, Qcrit bisection, aging, checks |
+| habsram/ | Python measurement code: strike pulse, ngspice runs, Qcrit bisection, offset search, setup and hold search, aging, checks |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | doc/ | design review table, design notes, recorded sweeps |
 | tests/ | pytest, with test circuits in tests/cases/ |
