@@ -1,6 +1,7 @@
 """Net names inside a listed cell, on the schematic or on the flat extracted netlist."""
 
 import os
+import re
 
 
 class NetError(RuntimeError):
@@ -115,3 +116,19 @@ def read(path):
     if not text.strip():
         raise NetError(f"{path}: empty netlist")
     return text
+
+
+def kit_cells(names, library_path):
+    """The named subcircuits of a kit cell library, because the whole library takes seconds to parse."""
+    try:
+        with open(library_path) as handle:
+            text = handle.read()
+    except OSError as exc:
+        raise NetError(f"{library_path}: {exc}") from exc
+    parts = []
+    for name in sorted(names):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise NetError(f"{library_path}: no .subckt {name}")
+        parts.append(match.group(0))
+    return "\n".join(parts) + "\n"

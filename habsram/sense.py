@@ -100,22 +100,8 @@ def standard_cell_text(names):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
-    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                        "sky130_fd_sc_hd.spice")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as exc:
-        raise BenchError(f"{path}: {exc}") from exc
-
-    # Only the cells that the slice uses, because the whole library takes seconds to parse
-    parts = []
-    for name in sorted(names):
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{path}: no .subckt {name}")
-        parts.append(match.group(0))
-    return "\n".join(parts) + "\n"
+    return netlist.kit_cells(names, os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                                                 "spice", "sky130_fd_sc_hd.spice"))
 
 
 class Library:

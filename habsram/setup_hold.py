@@ -356,22 +356,6 @@ STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 VDD_TEXT = ("0", "{vdd}")
 
 
-def kit_cells(names, library_path):
-    """The named sky130_fd_sc_hd subcircuits, because the whole library takes seconds to parse."""
-    try:
-        with open(library_path) as handle:
-            text = handle.read()
-    except OSError as exc:
-        raise BenchError(f"{library_path}: {exc}") from exc
-    parts = []
-    for name in sorted(names):
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{library_path}: no .subckt {name}")
-        parts.append(match.group(0))
-    return "\n".join(parts) + "\n"
-
-
 def cell_nets(column_text):
     """Storage node names inside the column, schematic or flat extracted."""
     return {row: (netlist.resolve(column_text, "column", f"xcell{row}.q"),
@@ -428,7 +412,7 @@ class Library:
         self.path = os.path.join(folder, "macro_cells.spice")
         with open(self.path, "w") as handle:
             handle.write("* macro blocks and kit cells that the listed netlist lacks\n")
-            handle.write(kit_cells(used - defined, kit_path))
+            handle.write(netlist.kit_cells(used - defined, kit_path))
             handle.write("\n".join(blocks) + "\n")
 
 

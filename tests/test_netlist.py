@@ -53,3 +53,19 @@ def test_missing_or_empty_netlist_fails(tmp_path):
 def test_garbled_netlist_fails():
     with pytest.raises(netlist.NetError, match="no .ends"):
         netlist.subcircuits(".subckt column bl blb\nr1 bl blb 1k\n")
+
+
+def test_kit_cells_takes_only_the_named_cells(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt nand a b y\nm1 y a 0 0 n\n.ends\n.subckt inv a y\nm1 y a 0 0 n\n.ends\n")
+    text = netlist.kit_cells({"inv"}, str(library))
+    assert ".subckt inv" in text and "nand" not in text
+
+
+def test_kit_cells_fails_on_a_missing_cell(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt inv a y\nm1 y a 0 0 n\n.ends\n")
+    with pytest.raises(netlist.NetError):
+        netlist.kit_cells({"nor2"}, str(library))
+    with pytest.raises(netlist.NetError):
+        netlist.kit_cells({"inv"}, str(tmp_path / "none.spice"))
