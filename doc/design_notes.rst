@@ -478,3 +478,40 @@ later (1707 against 1687 ps), more than the 1% that a bound must keep. A 500 ps 
 reproduced the 1 ns run there to 0.1 ps, so the move is not plain step convergence, and its
 cause was not found. No pass or fail depends on it, because the bench only needs dout within
 5 ns.
+
+CPU time of CI
+--------------
+
+Each bench was given a budget a corner before it was built, in CPU minutes of one core. The
+measured columns are the wall time of each run inside the CI run of commit 892c368 (``.ci/run``
+on a clean clone, 8 cores, every core busy for the first 25 minutes), read from the run
+folders, so they include the slowdown of eight simulations sharing the memory. column_sense is
+the sum of its 40 samples. The small benches write their folders faster than the file times
+resolve, so their sum is given for all five corners.
+
+===================  ======  =====  =======  ======  ========  =========  =======
+Bench                Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum
+===================  ======  =====  =======  ======  ========  =========  =======
+macro_function       15      16.5   16.4     15.4    14.6      15.9       78.8
+column_sense         13.3    17.1   18.4     18.8    15.2      19.4       88.9
+setup_hold           14      13.6   14.2     12.4    23.1      24.2       87.5
+macro_startup        3       2.1    2.3      1.9     2.0       2.4        10.7
+qcrit_fresh          2       1.5    1.5      1.5     1.5       1.5        7.5
+qcrit_aging          2       1.3    1.2      1.3     1.2       1.3        6.3
+cell_snm, cell_write 2       \-     \-       \-      \-        \-         about 6
+aging_calibration    0.5     \-     \-       \-      \-        \-         under 1
+macro_power          6       5.9    \-       \-      \-        \-         5.9
+macro_standby        4       \-     \-       3.2     \-        \-         3.2
+fault_missing_read   3       2.3    2.3      2.0     2.0       2.3        10.9
+column.toml          1       \-     \-       \-      \-        \-         under 1
+===================  ======  =====  =======  ======  ========  =========  =======
+
+The whole run took 3139 s of wall time and 18262 CPU-s (304 CPU minutes), against the 240
+that 8 cores give in 30 minutes. In this run the benches started in the order of the rows that
+name them, the locked rows first, so setup_hold, which only the project's last rows name,
+started 25 minutes in, and its fnsp_hot and snfp_cold runs took 23 and 24 minutes on a
+machine that was otherwise idle by then. The fault reran macro_startup at five corners after
+that. A separate configuration would start setup_hold at once, but five more whole-macro
+runs beside the first eight need about 31 GB against the machine's 23 GB. So CI misses its 30
+minutes by 22, and a shorter setup and hold search, a single round of the whole macro with the
+bracketing done on a smaller deck, is the next lever.

@@ -149,7 +149,10 @@ table (C1, C2) that came up in the same pass.
        circuit fault aims at the short macro_startup bench, ``make check`` runs the
        configurations side by side, and setup_hold closes its searches in three rounds of one
        macro run each. No row, corner, sample count or stimulus was cut.
-     - CI_TIME_PLACEHOLDER
+     - The CI run of commit 892c368 took 52 minutes on 8 cores (304 CPU minutes), so the
+       repair is partial: the new setup_hold bench, which signoff starts last, and its two
+       slowest corners keep CI over its 30 minutes. The CPU table is in the design notes,
+       and ``ci_time`` stays on ``signoff/pending``.
    * - G2
      - qcrit_fresh included cells/*.spice itself, and column_sense switched the read cell off
        by altering device parameters by name. On the drawn column the first would keep

@@ -60,44 +60,80 @@ after the edge.
 
 ## Results
 
-Figures are from the schematic: the cells are not drawn yet, so no row has an extracted
-netlist behind it, although the specification asks for one on read access, the sense margin
-and the fresh critical charge. The run is the CI run (`make check` on a clean clone) of
-commit b0f0e24 (38 min on 8 cores, ending SIGNOFF OPEN).
+Every bench that instantiates the column simulates the column as Magic extracts it from its
+layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd gates are
+simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
+whole-macro rows "met on the schematic" even though their 16 columns are extracted. The run is
+the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 892c368, which took 52 min
+on 8 cores and ended SIGNOFF OPEN with only the rows and parts of the model and the March C-
+controller open. signoff/column.toml ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | schematic | met |
-| function: bit errors at every corner | 0 | 0 of 512 | all five | schematic | met |
-| read_access: clk to dout | 5 ns | 2.67 ns | ss_cold | schematic (extracted column asked) | met on the schematic |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.0113 | ss_cold | schematic (extracted column asked) | met on the schematic |
-| read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic | met |
-| write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic | met |
-| qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 14.19 fC | fnsp_hot | schematic (extracted cell asked) | met on the schematic |
-| qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 139.9 uA | tt | schematic | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.496 uA | ff_hot | schematic | met |
+| function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | extracted column, kit gates | met |
+| function: bit errors at every corner | 0 | 0 of 512 | all five | extracted column, kit gates | met |
+| read_access: clk to dout | 5 ns | 2.810 ns | ss_cold | extracted column, kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00625 | snfp_cold | extracted column | met |
+| read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic cell | met |
+| write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic cell | met |
+| qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 17.0 fC | fnsp_hot | extracted column | met |
+| qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic cell | met |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 166.6 uA | tt | extracted column, kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.491 uA | ff_hot | extracted column, kit gates | met |
 | model_access | 15% | | | | not built |
 | bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | | | | not built |
 
-The project's own rows all hold in the same run: one wordline pulse in every active cycle
-with cs held high across the edges, no pulse on a row other than the addressed one while
-the inputs move 1 ns after each edge, no pulse in the idle cycles after the vdd ramp, a
-15.9% pull-up current drop for the 60 mV aging shift at ss_cold, and an access device at
-least 3.2 times as strong as the pull-up at every corner. Printed at every corner, the supply
-current ranges from 119 to 169 uA (ff_hot) and the standby leakage from 0.016 to 0.50 uA, of
-which the array is 0.14 uA at ff_hot. Note that the kit's gate netlists carry no junction
-areas, so the periphery's junction leakage is missing from the standby figure.
+The specification asks for the cell benches (read SNM, write margin) and the aged critical
+charge on the schematic cell, and for read access, the sense margin and the fresh critical
+charge on the extracted column. The project's own rows all hold in the same run: one wordline
+pulse in every active cycle with cs held high across the edges, no pulse on a row other than
+the addressed one while the inputs move 1 ns after each edge, no pulse in the idle cycles after
+the vdd ramp, a 15.9% pull-up current drop for the 60 mV aging shift at ss_cold, an access
+device at least 3.2 times as strong as the pull-up at every corner, the cycle flop's start-up
+clear within 0.78 to 1.58 ns with no pulse after it and no bit error after it, and the setup
+and hold below.
 
-The critical charge against tau and pattern at tt is in doc/qcrit_tt.csv (`make qcrit`).
-At tt the fresh cell needs 12.7, 17.4 and 26.7 fC at tau of 3, 33 and 90 ps, and the worst
+The extracted column against the schematic with its estimated wire loads, each at its worst
+corner. The schematic figures are from the CI run of commit b0f0e24, the extracted ones from
+the CI run of commit 892c368.
+
+| Figure | Schematic | Extracted column |
+|---|---|---|
+| read access, clk to dout | 2.67 ns (ss_cold) | 2.81 ns (ss_cold) |
+| bitline split at sense_enable | 1.48 to 1.80 V | 1.34 to 1.67 V |
+| sense offset sigma | 7.9 to 18.2 mV, 18.2 mV at ss_cold | 6.6 to 9.0 mV, 9.0 mV at ss_cold |
+| fresh critical charge, tau 33 ps | 14.19 fC (fnsp_hot) | 17.0 fC (fnsp_hot) |
+| supply current, tt | 139.9 uA | 166.6 uA |
+
+The drawn bitlines carry 15.1 and 15.6 fF of wire against the 7.7 fF estimate, and a row of 16
+columns 21 fF against 7.2 fF, so reads are slower, the split at sense_enable is smaller and
+each cycle charges more wire. The schematic offset came from the earlier deck-based search,
+whose ss_cold figure the present search does not reproduce on either netlist (design notes,
+"Sense offset"). The drawn storage nodes carry wiring and diffusion capacitance that the
+schematic cell lacks, which raises the critical charge.
+
+The access times in CI are about 5% longer than the converged figure, because the macro
+benches keep ngspice's default truncation error to fit CI's time: at tt, 1.70 ns against
+1.62 ns with a tight truncation error (design notes, "Time step of the macro benches").
+
+Printed at every corner by `make power-corners` (doc/power_corners.csv), the supply current
+ranges from 142.8 to 200.0 uA (ff_hot) and the standby leakage from 0.014 to 0.49 uA, of which
+the array is 0.14 uA at ff_hot. Note that the kit's gate netlists carry no junction areas, so
+the periphery's junction leakage is missing from the standby figure.
+
+The critical charge of the schematic cell against tau and pattern at tt is in doc/qcrit_tt.csv
+(`make qcrit`). At tt the fresh cell needs 12.7, 17.4 and 26.7 fC at tau of 3, 33 and 90 ps, and the worst
 aged ratio there is 0.923 (case 1a).
 
-Every read splits the bitlines fully before sense_enable (1.48 to 1.80 V at every corner),
-because the replica path takes longer than the cell needs to move a bitline by 100 mV. The
-sense offset that column_sense finds in the same samples has a sigma of 7.9 to 11 mV at four
-corners and 18.2 mV at ss_cold (worst sample 55.6 mV there), so the split is about 90 sigma. The
-open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
+Each block's shortest bench was also run at the temperature and supply crossings beyond the
+five corners (doc/crossings.rst). Every row holds there except the aging calibration, whose
+10% drop the specification places at the slow corner and 1.62 V alone.
+
+The open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
+CI takes 52 minutes on 8 cores against the 30 it aims at; the CPU table in the design notes
+shows where the time goes.
+
+![Column layout](doc/column_layout.png)
 
 ## Use
 
