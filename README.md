@@ -42,10 +42,10 @@ cycles with cs low before its test, and no wordline pulse occurs in those cycles
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | rising edge starts a cycle, 50 MHz |
-| cs | input | chip select, active high, sampled at the rising edge |
-| we | input | write enable, active high, sampled |
-| addr3..addr0 | input | word address, sampled |
-| din15..din0 | input | write data, sampled |
+| cs | input | chip select, active high, sampled at the rising edge; setup 0.2 ns, hold 0.5 ns |
+| we | input | write enable, active high, sampled; setup 0.2 ns, hold 0.5 ns |
+| addr3..addr0 | input | word address, sampled; setup 0.2 ns, hold 0.5 ns |
+| din15..din0 | input | write data, sampled; setup 0.2 ns, hold 0.5 ns |
 | dout15..dout0 | output | read data, valid at most 5 ns after the rising edge of a read, held until the next read |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -54,9 +54,9 @@ the pins. setup_hold finds each input group's setup and hold for either data edg
 macro, and an input counts as captured only when the access is correct: the right word
 written, the right dout, and no other wordline above 10% of vdd. Its worst figures over the five
 corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after the edge) and
-a hold of 0.325 ns (ss_cold), found to 0.12 ns (`signoff sim signoff/habsram16.toml setup_hold
---corner X`, extracted column, one run a corner). The function benches move their inputs 1 ns
-after the edge.
+a hold of 0.325 ns (ss_cold), found to 0.12 ns, on the extracted column in the CI run of commit
+892c368 (rows setup_time and hold_time). The function benches move their inputs 1 ns after the
+edge.
 
 ## Results
 
