@@ -150,25 +150,30 @@ def check_function(table, vdd, cycles):
     }
 
 
+def run_post(program, data, check):
+    """A bench's post step: check the waveform table in $SIGNOFF_DIR and print the figures."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = check(read_table(os.path.join(folder, data)), vdd)
+    except KeyError as exc:
+        print(f"{program}: {exc.args[0]} is not set", file=sys.stderr)
+        return 1
+    except CheckError as exc:
+        print(f"{program}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("function",):
         print("usage: python3 -m habsram.function function", file=sys.stderr)
         return 2
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        table = read_table(os.path.join(folder, DATA))
-        figures = check_function(table, vdd, sequence.function_sequence())
-    except KeyError as exc:
-        print(f"function: {exc.args[0]} is not set", file=sys.stderr)
-        return 1
-    except CheckError as exc:
-        print(f"function: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return run_post("function", DATA,
+                    lambda table, vdd: check_function(table, vdd, sequence.function_sequence()))
 
 
 if __name__ == "__main__":

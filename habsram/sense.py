@@ -126,10 +126,10 @@ class Library:
             handle.write(kit)
             handle.write("\n".join(blocks) + "\n")
         self.includes = [f".include {netlist_path}", f".include {self.path}"]
-        self.cells = netlist.subcircuits(text + "\n" + kit + "\n".join(blocks))
+        self.text = text + "\n" + kit + "\n".join(blocks)
+        self.cells = netlist.subcircuits(self.text)
         self.devices = trial_devices(self.cells)
         self.state = trial_nets(self.cells)
-        self.row_nets = bitcell_nets(self.cells)
 
 
 def devices_in(cells, cell, prefix):
@@ -174,20 +174,13 @@ def nets_in(cells, cell, prefix):
     return found
 
 
-def bitcell_nets(cells):
-    """Nets inside a loaded column's bitcell on the selected row, under the prefix xrow."""
-    if "bitcell" not in cells:
-        raise BenchError("no .subckt bitcell for the other columns")
-    return nets_in(cells, "bitcell", "xrow")
-
-
-def storage_nodes(nets, cell):
-    """The q and qb nets of a cell instance path, hierarchical (cell.q) or flattened (cell_q)."""
-    for separator in (".", "_"):
-        found = (f"{cell}{separator}q", f"{cell}{separator}qb")
-        if all(node in nets for node in found):
-            return found
-    raise BenchError(f"no storage nodes q and qb for {cell} ({cell}.q or {cell}_q)")
+def storage_nodes(library, cell, instance, inside=""):
+    """The q and qb nets of a cell instance, hierarchical (x.q) or flattened (x_q)."""
+    try:
+        return tuple(f"{instance}." + netlist.resolve(library.text, cell, f"{inside}{node}")
+                     for node in ("q", "qb"))
+    except netlist.NetError as exc:
+        raise BenchError(f"no storage nodes for {instance}.{inside}: {exc}") from exc
 
 
 def stored_lines(library):
@@ -198,14 +191,12 @@ def stored_lines(library):
     pulls bl low. q holds the stored bit.
     """
     lines = []
-    column_nets = set(library.state)
     for row in range(ROWS):
-        q, qb = storage_nodes(column_nets, f"xcol.xcell{row}")
+        q, qb = storage_nodes(library, "column", "xcol", f"xcell{row}.")
         high = checkerboard(row) & 1
         lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
-    pair = storage_nodes(set(library.row_nets), "xrow")
     for bit in range(1, COLUMNS):
-        q, qb = (f"xrow{bit}{node[len('xrow'):]}" for node in pair)
+        q, qb = storage_nodes(library, "bitcell", f"xrow{bit}")
         high = checkerboard(0) >> bit & 1
         lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
     return lines

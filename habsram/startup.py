@@ -5,7 +5,6 @@ writes startup.dat with wrdata: one time column, then clk, dout0..dout15, wl0..w
 and active (the cycle flop's output).
 """
 
-import os
 import sys
 
 from . import function, sequence
@@ -105,20 +104,8 @@ def main(argv=None):
     if argv:
         print("usage: python3 -m habsram.startup", file=sys.stderr)
         return 2
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        table = function.read_table(os.path.join(folder, DATA))
-        figures = check_startup(table, vdd, sequence.startup_sequence())
-    except KeyError as exc:
-        print(f"startup: {exc.args[0]} is not set", file=sys.stderr)
-        return 1
-    except function.CheckError as exc:
-        print(f"startup: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return function.run_post(
+        "startup", DATA, lambda table, vdd: check_startup(table, vdd, sequence.startup_sequence()))
 
 
 if __name__ == "__main__":
