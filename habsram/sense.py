@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from . import function, netlist, ngspice
+from . import function, hold, netlist, ngspice
 from .sequence import checkerboard
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -183,23 +183,50 @@ def storage_nodes(library, cell, instance, inside=""):
         raise BenchError(f"no storage nodes for {instance}.{inside}: {exc}") from exc
 
 
-def stored_lines(library):
-    """.ic of every cell on the bitline pair and on the selected row, holding the checkerboard.
+def stored_cells(library):
+    """(q, qb, level) of every cell on the bitline pair and on the selected row.
 
     Row r of bit b holds bit b of the macro benches' checkerboard word for address r (0xAAAA
     on even rows, 0x5555 on odd ones), so the read cell (row 0, bit 0) holds 0 and the read
-    pulls bl low. q holds the stored bit.
+    pulls bl low. q holds the stored bit, level is 1 for a stored 1.
     """
-    lines = []
+    cells = []
     for row in range(ROWS):
         q, qb = storage_nodes(library, "column", "xcol", f"xcell{row}.")
-        high = checkerboard(row) & 1
-        lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
+        cells.append((q, qb, checkerboard(row) & 1))
     for bit in range(1, COLUMNS):
         q, qb = storage_nodes(library, "bitcell", f"xrow{bit}")
-        high = checkerboard(0) >> bit & 1
-        lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
-    return lines
+        cells.append((q, qb, checkerboard(0) >> bit & 1))
+    return cells
+
+
+def stored_lines(library):
+    """Start-up state of every stored cell and of the output latch, which starts reset.
+
+    The nodes are pulled to their levels in the operating point and let go by 100 ps
+    (habsram.hold), long before the trials' start; check_stored proves that each kept it.
+    """
+    levels = {}
+    for q, qb, high in held_states(library):
+        levels[q] = "{vdd}" if high else 0
+        levels[qb] = 0 if high else "{vdd}"
+    return hold.hold_lines(levels)
+
+
+def held_states(library):
+    """The stored cells and the output latch, which starts reset."""
+    return stored_cells(library) + [("latch", "latch_n", 0)]
+
+
+def check_stored(table, vdd, clock_at, cells):
+    """Every stored cell and the latch must still hold their states where the trials start."""
+    before = clock_at - IDLE_BEFORE
+    for q, qb, high in cells:
+        for node, level in ((q, high), (qb, 1 - high)):
+            value = value_at(table, node, before)
+            if abs(value - level * vdd) > IDLE_LOW * vdd:
+                raise BenchError(f"{node} is at {value:.3f} V before the clock edge, not at its "
+                                 "stored level")
 
 
 def trial_nets(cells):
@@ -287,6 +314,7 @@ def control_lines(stop, bound, data, probes, devices, state=()):
 
 
 def read_deck(header, library, clock_at=CLOCK_AT, stop=CLOCK_AT + READ_LENGTH, bound=BOUND):
+    probes = READ_PROBES + [node for q, qb, _ in held_states(library) for node in (q, qb)]
     return "\n".join([
         "* column_sense read on the read-path slice",
         f".include {header}",
@@ -311,10 +339,9 @@ def read_deck(header, library, clock_at=CLOCK_AT, stop=CLOCK_AT + READ_LENGTH, b
         "",
         "* stored cells and a reset output latch",
         *stored_lines(library),
-        ".ic v(latch)=0 v(latch_n)={vdd}",
         "",
-        f".save {' '.join(f'v({name})' for name in READ_PROBES + library.state)}",
-        *control_lines(stop, bound, "read.dat", READ_PROBES, library.devices, library.state),
+        f".save {' '.join(f'v({name})' for name in probes + library.state)}",
+        *control_lines(stop, bound, "read.dat", probes, library.devices, library.state),
         ".end",
         "",
     ])
@@ -677,6 +704,7 @@ def measure(header, netlist_path, vdd, folder, clock_at=CLOCK_AT, bound=BOUND):
     table, read_thresholds = simulate(
         read_deck(header, library, clock_at=clock_at, bound=bound), folder, "read", "read.dat",
         library.devices)
+    check_stored(table, vdd, clock_at, held_states(library))
     read = read_result(table, vdd, clock_at)
     stored = 1 if checkerboard(0) & 1 else -1
     if read.direction != stored:

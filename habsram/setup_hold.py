@@ -8,7 +8,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from . import function, netlist, ngspice
+from . import function, hold, netlist, ngspice
 
 BITS = 16
 WORDS = 16
@@ -418,6 +418,8 @@ class Library:
 
 def deck(plan, header, library, max_step=MAX_STEP):
     nets = library.nets
+    if plan.edges[0] - EDGE <= hold.RELEASED_BY:
+        raise BenchError("the first clk edge comes before the start-up state is let go")
     lines = [
         "habsram16 setup and hold round",
         f".include {header}",
@@ -426,17 +428,19 @@ def deck(plan, header, library, max_step=MAX_STEP):
         "",
         *bench_lines(plan),
         "",
-        "* start-up memory and dout",
+        "* start-up memory and dout; judge fails the run when either moved before the first edge",
     ]
+    levels = {}
     for row, word in sorted(plan.memory.items()):
         for bit in range(BITS):
             bit_level = (word >> bit) & 1
-            lines.append(f".ic v({node(bit, row, nets)})={VDD_TEXT[bit_level]} "
-                         f"v({node(bit, row, nets, 1)})={VDD_TEXT[1 - bit_level]}")
+            levels[node(bit, row, nets)] = VDD_TEXT[bit_level]
+            levels[node(bit, row, nets, 1)] = VDD_TEXT[1 - bit_level]
     for bit in range(BITS):
         bit_level = (plan.dout >> bit) & 1
-        lines.append(f".ic v(xdut.latch{bit})={VDD_TEXT[bit_level]} "
-                     f"v(xdut.latch_n{bit})={VDD_TEXT[1 - bit_level]}")
+        levels[f"xdut.latch{bit}"] = VDD_TEXT[bit_level]
+        levels[f"xdut.latch_n{bit}"] = VDD_TEXT[1 - bit_level]
+    lines += hold.hold_lines(levels)
 
     saved = [f"v({name})" for name in PROBED]
     saved += [f"v(dout{bit})" for bit in range(BITS)]

@@ -443,25 +443,72 @@ def test_search_passes_run_errors_on():
 
 
 # Stored cells
+HOLD = re.compile(r"^bhold\d+ (\S+) 0 I = v\(hold_start\) \* 1m \* \(v\(\1\) - (\S+)\)$")
+
+
+def held_levels(lines):
+    """{node: level} of the hold sources among lines; every bhold line must parse."""
+    levels = {}
+    for line in lines:
+        if line.startswith("bhold"):
+            match = HOLD.match(line)
+            assert match, line
+            levels[match.group(1)] = match.group(2)
+    assert "vhold_start hold_start 0 PWL(0 1 10p 1 100p 0)" in lines
+    return levels
+
+
 def test_stored_cells_on_the_schematic_column(tmp_path):
     library = sense.Library(schematic_column(str(tmp_path)), str(tmp_path))
     lines = sense.stored_lines(library)
-    assert len(lines) == 16 + 15
-    assert ".ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}" in lines
-    assert ".ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0" in lines
-    assert ".ic v(xrow1.q)={vdd} v(xrow1.qb)=0" in lines
-    assert ".ic v(xrow2.q)=0 v(xrow2.qb)={vdd}" in lines
+    levels = held_levels(lines)
+    # 16 cells of the column, 15 on the row, q and qb each, and the latch pair
+    assert len(levels) == 2 * (16 + 15) + 2
+    assert levels["xcol.xcell0.q"] == "0" and levels["xcol.xcell0.qb"] == "{vdd}"
+    assert levels["xcol.xcell1.q"] == "{vdd}" and levels["xcol.xcell1.qb"] == "0"
+    assert levels["xrow1.q"] == "{vdd}" and levels["xrow1.qb"] == "0"
+    assert levels["xrow2.q"] == "0" and levels["xrow2.qb"] == "{vdd}"
 
 
 def test_stored_cells_on_the_flat_column(tmp_path):
     library = sense.Library(os.path.join(CASES, "sense_column_flat.spice"), str(tmp_path))
     lines = sense.stored_lines(library)
-    assert ".ic v(xcol.xcell0_q)=0 v(xcol.xcell0_qb)={vdd}" in lines
-    assert ".ic v(xcol.xcell15_q)={vdd} v(xcol.xcell15_qb)=0" in lines
+    levels = held_levels(lines)
+    assert levels["xcol.xcell0_q"] == "0" and levels["xcol.xcell0_qb"] == "{vdd}"
+    assert levels["xcol.xcell15_q"] == "{vdd}" and levels["xcol.xcell15_qb"] == "0"
     deck = sense.read_deck("header.spice", library)
     assert "\n".join(lines) in deck
     assert re.search(r"^vdd vdd 0 \{vdd\}$", deck, re.M)
-    assert ".ic v(latch)=0 v(latch_n)={vdd}" in deck
+    assert levels["latch"] == "0" and levels["latch_n"] == "{vdd}"
+    # nothing is held by .ic or .nodeset, whose cost grows with the deck
+    assert not re.search(r"^\.(ic|nodeset)\b", deck, re.M)
+    # the read writes every held node, so check_stored can judge it
+    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata read.dat"))
+    for node in ("xcol.xcell15_qb", "xrow15.q", "latch_n"):
+        assert f"v({node})" in wrdata.split()
+
+
+def held_table(folder, changes=None):
+    """A read table with every held node at its level, and the changes given."""
+    cells = [("q0", "qb0", 0), ("q1", "qb1", 1)]
+    waves = {}
+    for q, qb, high in cells:
+        waves[q] = Wave((0, high * VDD))
+        waves[qb] = Wave((0, (1 - high) * VDD))
+    waves.update(changes or {})
+    return written_table(folder, "read.dat", waves, CLOCK + 2 * NANO), cells
+
+
+def test_held_cells_pass(tmp_path):
+    table, cells = held_table(str(tmp_path))
+    sense.check_stored(table, VDD, CLOCK, cells)
+
+
+def test_cell_that_left_its_state_fails(tmp_path):
+    # q1 starts high but settles at mid-rail before the clock edge
+    table, cells = held_table(str(tmp_path), {"q1": Wave((0, VDD), (CLOCK - 0.5 * NANO, 0.9))})
+    with pytest.raises(BenchError, match="q1 is at 0.900 V"):
+        sense.check_stored(table, VDD, CLOCK, cells)
 
 
 def test_missing_storage_node_fails(tmp_path):

@@ -435,3 +435,43 @@ def test_a_column_missing_a_cell_fails():
     text = netlist.read(os.path.join(CASES, "setup_hold_column_missing.spice"))
     with pytest.raises(netlist.NetError, match="xcell9"):
         setup_hold.cell_nets(text)
+
+
+# deck
+
+
+class DeckLibrary:
+    """What deck() reads of a Library, without writing the kit cells."""
+
+    column_path = "column.spice"
+    path = "macro_cells.spice"
+    nets = NETS
+
+
+def round_deck():
+    offsets = {item: 0 for item in ALL_SEARCHES}
+    plan = setup_hold.plan_round(offsets)
+    return plan, setup_hold.deck(plan, "header.spice", DeckLibrary())
+
+
+def test_deck_holds_the_start_up_memory_and_dout_without_ic():
+    plan, text = round_deck()
+    lines = text.splitlines()
+    assert "vhold_start hold_start 0 PWL(0 1 10p 1 100p 0)" in lines
+    word = plan.memory[setup_hold.ADDRESS_LOW]
+    for bit in (0, 1):
+        level = "{vdd}" if word >> bit & 1 else "0"
+        other = "0" if word >> bit & 1 else "{vdd}"
+        q = f"xdut.xcolumn{bit}.xcell0_q"
+        assert any(line.startswith("bhold") and f" {q} 0 I = " in line
+                   and line.endswith(f"(v({q}) - {level})") for line in lines)
+        assert any(line.endswith(f"(v({q}b) - {other})") for line in lines)
+    holds = [line for line in lines if line.startswith("bhold")]
+    assert len(holds) == 2 * setup_hold.BITS * setup_hold.WORDS + 2 * setup_hold.BITS
+    assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+
+
+def test_first_edge_must_come_after_the_hold_is_let_go(monkeypatch):
+    monkeypatch.setattr(setup_hold, "FIRST_EDGE", 150e-12)
+    with pytest.raises(BenchError, match="let go"):
+        round_deck()
