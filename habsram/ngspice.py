@@ -1,8 +1,11 @@
-"""Batch ngspice runs and log reading."""
+"""ngspice runs, batch and interactive, and log reading."""
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
@@ -90,3 +93,94 @@ def measures(log, required):
     if missing:
         raise SimulationError("measures not read: " + ", ".join(missing))
     return {key: found[key.lower()] for key in required}
+
+
+# Words that end a batch of an interactive session, besides the fatal ones of a batch run
+SESSION_FATAL = FATAL + ("no such command", "unknown parameter")
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit, and so its mismatch, across runs.
+
+    The deck is written to folder/name.sp and sourced once. Each batch of commands ends with an
+    echo of a marker, and the output up to the marker is that batch's log; the whole transcript
+    goes to folder/name.log. A batch that prints a fatal line, a process that ends, or a batch
+    that does not finish within the time-out raises SimulationError, and the process is stopped.
+    """
+
+    def __init__(self, deck, folder, name, timeout=120):
+        os.makedirs(folder, exist_ok=True)
+        self.folder = folder
+        self.timeout = timeout
+        self.count = 0
+        deck_path = os.path.join(folder, name + ".sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        self.transcript = open(os.path.join(folder, name + ".log"), "w")
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p"],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            bufsize=1,
+        )
+        threading.Thread(target=self._read, daemon=True).start()
+        self.batch([f"source {name}.sp"])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def batch(self, commands):
+        """Send commands, return what ngspice printed for them."""
+        self.count += 1
+        marker = f"habsram_batch_{self.count}_done"
+        try:
+            self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as exc:
+            self.close()
+            raise SimulationError(f"ngspice session ended before batch {self.count}") from exc
+        printed = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.0))
+            except queue.Empty:
+                self.close()
+                raise SimulationError(f"ngspice session batch {self.count} took over "
+                                      f"{self.timeout} s") from None
+            if line is None:
+                self.close()
+                raise SimulationError(f"ngspice session ended in batch {self.count}")
+            self.transcript.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        self.transcript.flush()
+        text = "".join(printed)
+        for line in text.splitlines():
+            lowered = line.lower()
+            if any(word in lowered for word in SESSION_FATAL) and "warning" not in lowered:
+                self.close()
+                raise SimulationError(f"ngspice: {line.strip()}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if not self.transcript.closed:
+            self.transcript.close()

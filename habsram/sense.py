@@ -383,32 +383,36 @@ def sink_points(current, sink_on, sink_off):
             f"{sink_off:.6e} {current:.6e} {sink_off + SINK_EDGE:.6e} 0")
 
 
-class Trial:
-    """One offset search run: the column alone, read cell off, one bitline sink.
+class Trials:
+    """The offset search's trials of one sample: the column alone, read cell off, one sink.
 
     The deck holds only the column under test and its output gating, with every wordline
     port tied low and the control ports driven by the read's own waveforms, so it runs in
     well under a second where the slice takes several. Both decks place these instances
-    first, so they draw the same mismatch, and each trial's printed thresholds are compared
-    with the read's. A trial starts on the idle slice just before the clock edge, from an
-    operating point with every undriven net held at the read's value there. It does not repeat
-    the read's settling from its operating point, and it carries the read's slow nodes, such as
+    first, so they draw the same mismatch, and the printed thresholds are compared with the
+    read's. A trial starts on the idle slice just before the clock edge, from an operating
+    point with every undriven net held at the read's value there. It does not repeat the
+    read's settling from its operating point, and it carries the read's slow nodes, such as
     the latch tail.
+
+    The deck is loaded once into one ngspice session, so every trial runs on the same draw.
+    Each bitline has a sink, a voltage-controlled current source driven by a unit-shaped
+    window; a trial sets the gain of the sunk bitline's source, which is the sink current,
+    and runs the transient again. The other sink stays at zero.
     """
 
-    def __init__(self, sunk, current):
+    def __init__(self, sunk):
+        if sunk not in ("bl", "blb"):
+            raise BenchError(f"no bitline named {sunk}")
         self.sunk = sunk
-        self.current = current
 
-    def deck(self, header, library, read, bound=BOUND):
+    def deck(self, header, library, read):
         time = read.table["time"]
         start = read.start()
         stop = read.stop()
         sink_on, sink_off = (at - start for at in read.window())
-        sinks = {"bl": 0.0, "blb": 0.0}
-        sinks[self.sunk] = self.current
         lines = [
-            "* column_sense offset trial: the column alone, wordlines low, one bitline sink",
+            "* column_sense offset trials: the column alone, wordlines low, one bitline sink",
             f".include {header}",
             *library.includes,
             ".options trtol=1",
@@ -427,15 +431,27 @@ class Trial:
         lines += [f"vwl{row} wl{row} 0 0" for row in range(ROWS)]
         lines += [
             "",
-            f"isink_bl bl 0 PWL({sink_points(sinks['bl'], sink_on, sink_off)})",
-            f"isink_blb blb 0 PWL({sink_points(sinks['blb'], sink_on, sink_off)})",
+            "* sinks: the window is 1 V while the sink acts, and each gain is a current in A",
+            f"vsink_window sink_window 0 PWL({sink_points(1.0, sink_on, sink_off)})",
+            "gsink_bl bl 0 sink_window 0 0",
+            "gsink_blb blb 0 sink_window 0 0",
             "",
             f".save {' '.join(f'v({name})' for name in TRIAL_PROBES)}",
-            *control_lines(stop - start, bound, "trial.dat", TRIAL_PROBES, library.devices),
             ".end",
             "",
         ]
         return "\n".join(lines)
+
+    def commands(self, current, read, data, bound=BOUND):
+        """One trial: the sink current, the transient from the trials' start, its table."""
+        return [
+            f"alter gsink_{self.sunk} gain={current:.9e}",
+            f"tran {bound:.4e} {read.stop() - read.start():.6e} 0 {bound:.4e}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {data} " + " ".join(f"v({name})" for name in TRIAL_PROBES),
+            "destroy all",
+        ]
 
 
 # Runs
@@ -711,20 +727,29 @@ def measure(header, netlist_path, vdd, folder, clock_at=CLOCK_AT, bound=BOUND):
         raise BenchError("the read went against the cell's stored state")
     read.state = state_at(os.path.join(folder, STATE), library.state, read.start())
     tables = []
+    trials = Trials(read.sunk())
+    session = ngspice.Session(trials.deck(header, library, read), folder, "trials")
+    try:
+        printed = session.batch(threshold_lines(library.devices))
+        same_sample(read_thresholds, thresholds(printed, library.devices), "trials")
 
-    def trial(current):
-        name = f"trial{len(tables) + 1:02d}"
-        text = Trial(read.sunk(), current).deck(header, library, read, bound=bound)
-        table, trial_thresholds = simulate(text, folder, name, "trial.dat", library.devices)
-        table["time"] = [at + read.start() for at in table["time"]]
-        same_sample(read_thresholds, trial_thresholds, name)
-        outcome = trial_result(table, vdd, read, current, tables[0] if tables else None)
-        tables.append(table)
-        return outcome
+        def trial(current):
+            data = f"trial{len(tables) + 1:02d}.dat"
+            session.batch(trials.commands(current, read, data, bound=bound))
+            try:
+                table = function.read_table(os.path.join(folder, data))
+            except function.CheckError as exc:
+                raise ngspice.SimulationError(str(exc)) from exc
+            table["time"] = [at + read.start() for at in table["time"]]
+            outcome = trial_result(table, vdd, read, current, tables[0] if tables else None)
+            tables.append(table)
+            return outcome
 
-    sink_on, sink_off = read.window()
-    first_current = FIRST_SPLIT * BITLINE_GUESS / (sink_off - sink_on)
-    offset, trials = find_offset(trial, first_current)
+        sink_on, sink_off = read.window()
+        first_current = FIRST_SPLIT * BITLINE_GUESS / (sink_off - sink_on)
+        offset, count = find_offset(trial, first_current)
+    finally:
+        session.close()
 
     split_mv = abs(read.split) * 1e3
     offset_mv = offset * 1e3
@@ -732,7 +757,7 @@ def measure(header, netlist_path, vdd, folder, clock_at=CLOCK_AT, bound=BOUND):
         "split_mv": split_mv,
         "offset_mv": offset_mv,
         "offset_per_split": offset_mv / split_mv,
-        "search_trials": trials,
+        "search_trials": count,
     }
 
 

@@ -345,7 +345,8 @@ def test_trial_starts_from_the_read_state(tmp_path):
     library = sense.Library(schematic_column(str(tmp_path)), str(tmp_path))
     read = good_read(str(tmp_path))
     read.state = {"bl": 1.8, "xcol.xsense.tail": 0.7}
-    deck = sense.Trial("bl", 1e-6).deck("header.spice", library, read)
+    trials = sense.Trials("bl")
+    deck = trials.deck("header.spice", library, read)
     start = read.start()
     assert start == pytest.approx(CLOCK - sense.IDLE_BEFORE)
     assert ".ic v(xcol.xsense.tail)=7.000000e-01" in deck
@@ -353,9 +354,15 @@ def test_trial_starts_from_the_read_state(tmp_path):
     for name in sense.DRIVEN:
         points = re.search(rf"^v{name} {name} 0 PWL\(([^)]*)\)", deck, re.M).group(1).split()
         assert float(points[0]) == 0.0
-    sink = re.search(r"^isink_bl bl 0 PWL\(([^)]*)\)", deck, re.M).group(1).split()
-    assert float(sink[2]) == pytest.approx(read.window()[0] - start)
-    stop = re.search(r"^tran \S+ (\S+)", deck, re.M).group(1)
+    window = re.search(r"^vsink_window sink_window 0 PWL\(([^)]*)\)", deck, re.M).group(1).split()
+    assert float(window[2]) == pytest.approx(read.window()[0] - start)
+    assert float(window[5]) == 1.0
+    assert "gsink_bl bl 0 sink_window 0 0" in deck
+    assert "gsink_blb blb 0 sink_window 0 0" in deck
+    assert ".control" not in deck
+    commands = trials.commands(1e-6, read, "trial01.dat")
+    assert commands[0] == "alter gsink_bl gain=1.000000000e-06"
+    stop = re.search(r"^tran \S+ (\S+)", "\n".join(commands), re.M).group(1)
     assert float(stop) == pytest.approx(read.stop() - start, abs=1e-15)
 
 
