@@ -56,11 +56,12 @@ column-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, printed whole when all end.
-check: test layout
+# The configurations run side by side, each into its own log, printed whole when all end;
+# the unit tests run beside them, since they take a core for under a minute.
+check: layout
 	@mkdir -p build
 	@status=0; \
-	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS) || status=1; \
+	$(MAKE) --no-print-directory -k -j $$(( $(words $(SIGNOFF_RUNS)) + 1 )) test $(SIGNOFF_RUNS) || status=1; \
 	for run in $(SIGNOFF_RUNS); do \
 		echo "== $$run"; \
 		cat build/$$run.log; \
