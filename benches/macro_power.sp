@@ -53,7 +53,9 @@ cload14 dout14 0 10f
 xload15 clk dout15 0 0 vdd_bench vdd_bench load_q15 sky130_fd_sc_hd__dfxtp_1
 cload15 dout15 0 10f
 
-.options klu
+* Device bypass skips re-evaluating devices whose terminals have not moved. At tt it moved
+* idd_ua from 166.631 to 166.67 uA (design notes, step bounds of the power benches).
+.options klu bypass=1
 .save i(vdd) v(clk)
 .control
 tran 100p 300n

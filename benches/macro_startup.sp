@@ -59,7 +59,9 @@ cload15 dout15 0 10f
 * replica cycle through trip, done and done_n.
 .ic v(xdut.xcontrol.xcycle.a_1108_47#)={vdd} v(xdut.xcontrol.xcycle.a_1283_21#)=0 v(xdut.xcontrol.active)=0
 
-.options klu
+* Device bypass skips re-evaluating devices whose terminals have not moved. At tt it moved
+* clear_ns from 0.9646 to 0.9617 ns and access_ns from 1.7663 to 1.766 ns (design notes).
+.options klu bypass=1
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.dummy_wl) v(xdut.xcontrol.active) v(xdut.sense_enable)
 .control
 tran 100p 150n 0 500p

@@ -123,9 +123,10 @@ table (C1, C2) that came up in the same pass.
      - Setup and hold of cs, we, addr and din are neither stated nor measured, so neither a
        user nor the March C- controller's constraints can time the macro.
      - major
-     - setup_hold searches setup and hold of each input group and data edge at every corner
-       on the whole macro. The README states 0.2 ns setup and 0.5 ns hold.
-     - setup_hold at five corners (rows setup_time and hold_time)
+     - setup_search and hold_search (python3 -m habsram.setup_hold setup or hold) search setup
+       and hold of each input group and data edge at every corner on the whole macro. The
+       README states 0.2 ns setup and 0.5 ns hold.
+     - setup_search and hold_search at five corners (rows setup_time and hold_time)
 
 .. list-table::
    :header-rows: 1
@@ -168,12 +169,12 @@ table (C1, C2) that came up in the same pass.
      - wl_enable trails the slowest predecoded line by 70 to 100 ps, so a setup time taken
        from a flop's clock-to-q push-out would let the previous row fire.
      - major
-     - setup_hold searches setup and hold of cs, we, addr and din at the pins, per data edge,
-       with the decoder, every wordline driver and its row in the bench. An input passes only
+     - setup_search and hold_search search setup and hold of cs, we, addr and din at the
+       pins, per data edge, with the decoder, every wordline driver and its row in the bench. An input passes only
        with a correct access, the right word written, the right dout and no other wordline
        above 10% of vdd. The README states the limits with a margin, and project rows hold the
        bench to them.
-     - setup_hold at five corners (rows setup_time and hold_time)
+     - setup_search and hold_search at five corners (rows setup_time and hold_time)
    * - G4
      - A model fed by a parameter file that another bench writes would leave the March C-
        bench without it in a clean run, and a fault rerun of that bench alone would crash.

@@ -1,6 +1,7 @@
-"""Setup and hold of cs, we, addr and din at the macro pins, by bisection on the whole macro.
+"""Setup or hold of cs, we, addr and din at the macro pins, by bisection on the whole macro.
 
-python3 -m habsram.setup_hold, a command bench with cell = "column".
+python3 -m habsram.setup_hold setup|hold, the command benches setup_search and hold_search
+with cell = "column". Each runs its own chain of edges, so the two run side by side.
 """
 
 import os
@@ -214,92 +215,47 @@ def din_word():
     return word
 
 
-def plan_round(offsets):
-    """The chain of edges that tries every search once, at offsets {search: ps}.
+def searches_of(kind):
+    if kind not in KINDS:
+        raise BenchError(f"no search kind {kind}")
+    return [item for item in ALL_SEARCHES if item.kind == kind]
+
+
+def plan_round(offsets, kind):
+    """The chain of edges that tries every search of one kind once, at offsets {search: ps}.
 
     Each test's input is at the opposite level at the edge before it, so its flop output must
-    move at the tested edge. The first read starts from the dout set at time zero and the
-    second from the primer read. Between either and its read test no edge can move dout:
-    each samples we high, or fails into a read of a row that holds the word dout already has.
+    move at the tested edge. A read starts from the dout set at time zero or from a primer
+    read. Between either and its read test no edge can move dout: each samples we high, or
+    fails into a read of a row that holds the word dout already has.
     """
-    missing = [item.name for item in ALL_SEARCHES if item not in offsets]
+    searches = searches_of(kind)
+    missing = [item.name for item in searches if item not in offsets]
     if missing:
         raise BenchError("no offset for " + ", ".join(missing))
-    moves = {item.name: offset * 1e-12 for item, offset in offsets.items()}
+    moves = {item.name: offsets[item] * 1e-12 for item in searches}
     plan = Plan()
-    din = din_word()
     first_read = START_WORDS[ADDRESS_LOW]
-    primer = START_WORDS[PRIMER_ROW]
     plan.dout = first_read ^ 0xFFFF
+    if kind == "setup":
+        plan_setup(plan, moves)
+    else:
+        plan_hold(plan, moves)
+    return plan
 
-    def check(kind, row, word, name):
-        return Check(plan.next_edge(), kind, row, word, searches=[BY_NAME[name]])
 
-    # hold of cs rising: no access; a wrong one rewrites row 0 with its own word. The cycle
-    # flop needs no earlier edge, because done clears it, so this test also loads the flops.
-    edge = plan.step(cs=0, we=1, address=ADDRESS_LOW, din=first_read)
-    plan.set("cs", 1, edge + moves["hold_cs_rise"])
-    plan.clock(check("idle", ADDRESS_LOW, 0, "hold_cs_rise"))
+def test_check(plan, kind, row, word, name):
+    return Check(plan.next_edge(), kind, row, word, searches=[BY_NAME[name]])
 
-    # setup of we falling: a read of row 0
-    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=first_read ^ 0xFFFF)
-    plan.set("we", 0, edge - moves["setup_we_fall"])
-    plan.clock(check("read", ADDRESS_LOW, first_read, "setup_we_fall"))
 
-    # setup of addr rising: 0 to 15 after an edge that sampled 0
-    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0xF0F0)
-    plan.set_group("addr", ADDRESS_HIGH, edge - moves["setup_addr_rise"])
-    plan.clock(check("write", ADDRESS_HIGH, 0xF0F0, "setup_addr_rise"))
-
-    # setup of cs rising: a write to row 15
-    edge = plan.step(cs=0, we=1, address=ADDRESS_HIGH, din=0x9696)
-    plan.set("cs", 1, edge - moves["setup_cs_rise"])
-    plan.clock(check("write", ADDRESS_HIGH, 0x9696, "setup_cs_rise"))
-
-    # setup of addr falling: 15 to 0
-    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x5A5A)
-    plan.set_group("addr", ADDRESS_LOW, edge - moves["setup_addr_fall"])
-    plan.clock(check("write", ADDRESS_LOW, 0x5A5A, "setup_addr_fall"))
-
-    # hold of cs falling: a write to row 15
-    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6969)
-    plan.set("cs", 0, edge + moves["hold_cs_fall"])
-    plan.clock(check("write", ADDRESS_HIGH, 0x6969, "hold_cs_fall"))
-
-    # hold of addr rising: row 0 is written, then the address returns to 15
-    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0xA5A5)
-    plan.set_group("addr", ADDRESS_HIGH, edge + moves["hold_addr_rise"])
-    plan.clock(check("write", ADDRESS_LOW, 0xA5A5, "hold_addr_rise"))
-
-    # setup of cs falling: no access; a wrong one reads row 0
-    edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0x9999)
-    plan.set("cs", 0, edge - moves["setup_cs_fall"])
-    plan.clock(check("idle", ADDRESS_LOW, 0, "setup_cs_fall"))
-
-    # setup of we rising: a write to row 0 after an edge with we low
-    edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0x9999)
-    plan.set("we", 1, edge - moves["setup_we_rise"])
-    plan.clock(check("write", ADDRESS_LOW, 0x9999, "setup_we_rise"))
-
-    # hold of addr falling: row 15 is written, then the address returns to 0
-    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6666)
-    plan.set_group("addr", ADDRESS_LOW, edge + moves["hold_addr_fall"])
-    plan.clock(check("write", ADDRESS_HIGH, 0x6666, "hold_addr_fall"))
-
-    # primer: dout takes the complement of the second read word
-    plan.step(cs=1, we=0, address=PRIMER_ROW, din=din)
-    plan.clock(Check(plan.next_edge(), "primer", PRIMER_ROW, primer))
-
-    # hold of we falling: a write to the primer row, which reads the same word if it fails;
-    # its din is the level each din flop leaves from in the next test
-    edge = plan.step(cs=1, we=1, address=PRIMER_ROW, din=din ^ 0xFFFF)
-    plan.set("we", 0, edge + moves["hold_we_fall"])
-    plan.clock(check("write", PRIMER_ROW, din ^ 0xFFFF, "hold_we_fall"))
-
-    # din, every search on its own four bits of one write
+def plan_din(plan, moves, kind):
+    """din, every search of the kind on its own four bits of one write to the din row."""
+    din = din_word()
     edge = plan.step(cs=1, we=1, address=DIN_ROW, din=din ^ 0xFFFF)
     checks = []
-    for (kind, data_edge), bits in DIN_BITS.items():
+    for (search_kind, data_edge), bits in DIN_BITS.items():
+        if search_kind != kind:
+            continue
         name = f"{kind}_din_{data_edge}"
         if kind == "setup":
             plan.set_group("din", din, edge - moves[name], bits)
@@ -309,11 +265,90 @@ def plan_round(offsets):
         checks.append(Check(edge, "bits", DIN_ROW, din, tuple(bits), [BY_NAME[name]]))
     plan.clock(*checks)
 
+
+def plan_setup(plan, moves):
+    first_read = START_WORDS[ADDRESS_LOW]
+
+    # no access, so that the next edges start from loaded flops; a failure stops the run
+    plan.step(cs=0, we=1, address=ADDRESS_LOW, din=first_read)
+    plan.clock(Check(plan.next_edge(), "idle", ADDRESS_LOW, 0))
+
+    # setup of we falling: a read of row 0
+    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=first_read ^ 0xFFFF)
+    plan.set("we", 0, edge - moves["setup_we_fall"])
+    plan.clock(test_check(plan, "read", ADDRESS_LOW, first_read, "setup_we_fall"))
+
+    # setup of addr rising: 0 to 15 after an edge that sampled 0
+    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0x6969)
+    plan.set_group("addr", ADDRESS_HIGH, edge - moves["setup_addr_rise"])
+    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6969, "setup_addr_rise"))
+
+    # setup of cs rising: a write to row 15
+    edge = plan.step(cs=0, we=1, address=ADDRESS_HIGH, din=0x9696)
+    plan.set("cs", 1, edge - moves["setup_cs_rise"])
+    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x9696, "setup_cs_rise"))
+
+    # setup of addr falling: 15 to 0
+    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x5A5A)
+    plan.set_group("addr", ADDRESS_LOW, edge - moves["setup_addr_fall"])
+    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0x5A5A, "setup_addr_fall"))
+
+    # setup of cs falling: no access; a wrong one reads row 0
+    edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0x9999)
+    plan.set("cs", 0, edge - moves["setup_cs_fall"])
+    plan.clock(test_check(plan, "idle", ADDRESS_LOW, 0, "setup_cs_fall"))
+
+    # setup of we rising: a write to row 0 after an edge with we low; its low byte is the
+    # level each tested din flop leaves from in the next test
+    edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0xF0F0)
+    plan.set("we", 1, edge - moves["setup_we_rise"])
+    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0xF0F0, "setup_we_rise"))
+
+    plan_din(plan, moves, "setup")
+
+
+def plan_hold(plan, moves):
+    first_read = START_WORDS[ADDRESS_LOW]
+    din = din_word()
+    primer = START_WORDS[PRIMER_ROW]
+
+    # hold of cs rising: no access; a wrong one rewrites row 0 with its own word. The cycle
+    # flop needs no earlier edge, because done clears it, so this test also loads the flops.
+    edge = plan.step(cs=0, we=1, address=ADDRESS_LOW, din=first_read)
+    plan.set("cs", 1, edge + moves["hold_cs_rise"])
+    plan.clock(test_check(plan, "idle", ADDRESS_LOW, 0, "hold_cs_rise"))
+
+    # hold of addr falling: row 15 is written, then the address returns to 0
+    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6666)
+    plan.set_group("addr", ADDRESS_LOW, edge + moves["hold_addr_fall"])
+    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6666, "hold_addr_fall"))
+
+    # hold of cs falling: a write to row 15
+    edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6969)
+    plan.set("cs", 0, edge + moves["hold_cs_fall"])
+    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6969, "hold_cs_fall"))
+
+    # hold of addr rising: row 0 is written, then the address returns to 15
+    edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0xA5A5)
+    plan.set_group("addr", ADDRESS_HIGH, edge + moves["hold_addr_rise"])
+    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0xA5A5, "hold_addr_rise"))
+
+    # primer: dout takes the complement of the read test's word
+    plan.step(cs=1, we=0, address=PRIMER_ROW, din=din)
+    plan.clock(Check(plan.next_edge(), "primer", PRIMER_ROW, primer))
+
+    # hold of we falling: a write to the primer row, which reads the same word if it fails;
+    # its din is the level each din flop leaves from in the next test
+    edge = plan.step(cs=1, we=1, address=PRIMER_ROW, din=din ^ 0xFFFF)
+    plan.set("we", 0, edge + moves["hold_we_fall"])
+    plan.clock(test_check(plan, "write", PRIMER_ROW, din ^ 0xFFFF, "hold_we_fall"))
+
+    plan_din(plan, moves, "hold")
+
     # hold of we rising: a read of the read row, then we returns high
     edge = plan.step(cs=1, we=0, address=READ_ROW, din=START_WORDS[READ_ROW] ^ 0xFFFF)
     plan.set("we", 1, edge + moves["hold_we_rise"])
-    plan.clock(check("read", READ_ROW, START_WORDS[READ_ROW], "hold_we_rise"))
-    return plan
+    plan.clock(test_check(plan, "read", READ_ROW, START_WORDS[READ_ROW], "hold_we_rise"))
 
 
 def check_end(edge):
@@ -539,6 +574,8 @@ def judge(table, plan, nets, vdd):
                 raise BenchError(f"row {check.row} did not start as the complement of its "
                                  "din word")
             passed = quiet and others_kept and (after[check.row] ^ check.word) & mask == 0
+        if not check.searches and not passed:
+            raise BenchError(f"the bench's own {check.kind} edge at {start * 1e9:.1f} ns failed")
         for item in check.searches:
             results[item] = passed
     return results
@@ -566,16 +603,17 @@ def pin_offset(table, check, item, vdd):
 class Bench:
     """Runs rounds in ngspice and keeps each trial's offset as the pins saw it."""
 
-    def __init__(self, header, library, vdd, folder):
+    def __init__(self, header, library, vdd, folder, kind):
         self.header = header
         self.library = library
         self.vdd = vdd
         self.folder = folder
+        self.kind = kind
         self.rounds = 0
         self.measured = {}
 
     def __call__(self, offsets):
-        plan = plan_round(offsets)
+        plan = plan_round(offsets, self.kind)
         name = f"round{self.rounds}"
         self.rounds += 1
         folder = os.path.join(self.folder, name)
@@ -589,23 +627,23 @@ class Bench:
         return results
 
 
-def figures(measured, found):
-    """Pin setup and hold of each search at its smallest passing offset, and the worst of each."""
+def figures(measured, found, kind):
+    """Pin figure of each search of the kind at its smallest passing offset, and the worst."""
     values = {}
-    for item in ALL_SEARCHES:
+    searches = searches_of(kind)
+    for item in searches:
         values[f"{item.name}_ns"] = measured[(item, found[item])] / 1e3
-    for kind in KINDS:
-        values[f"{kind}_ns"] = max(values[f"{item.name}_ns"] for item in ALL_SEARCHES
-                                   if item.kind == kind)
-    values["resolution_ns"] = max(resolution(kind) for kind in KINDS) / 1e3
+    values[f"{kind}_ns"] = max(values[f"{item.name}_ns"] for item in searches)
+    values["resolution_ns"] = resolution(kind) / 1e3
     return values
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m habsram.setup_hold", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print("usage: python3 -m habsram.setup_hold setup|hold", file=sys.stderr)
         return 2
+    kind = argv[0]
     try:
         header = os.environ["SIGNOFF_HEADER"]
         column_path = os.environ["SIGNOFF_NETLIST"]
@@ -622,9 +660,9 @@ def main(argv=None):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
         library = Library(column_path, kit, os.path.join(root, "cells"), folder)
-        bench = Bench(header, library, vdd, folder)
-        found = search(bench)
-        values = figures(bench.measured, found)
+        bench = Bench(header, library, vdd, folder, kind)
+        found = search(bench, searches_of(kind))
+        values = figures(bench.measured, found, kind)
     except (BenchError, SearchError, ngspice.SimulationError, netlist.NetError,
             function.CheckError, OSError) as exc:
         print(f"setup_hold: {exc}", file=sys.stderr)

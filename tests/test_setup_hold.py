@@ -83,11 +83,24 @@ def test_worst_of_unequal_figures_in_both_orders():
         measured = {(item, 0): 100.0 for item in ALL_SEARCHES}
         measured[(BY_NAME[first], 0)] = 310.0
         measured[(BY_NAME[second], 0)] = -40.0
-        values = setup_hold.figures(measured, found)
+        values = setup_hold.figures(measured, found, "setup")
         assert values["setup_ns"] == pytest.approx(0.31)
-        assert values["hold_ns"] == pytest.approx(0.1)
+        assert "hold_ns" not in values
         assert values[f"{second}_ns"] == pytest.approx(-0.04)
         assert values["resolution_ns"] == pytest.approx(0.12)
+        values = setup_hold.figures(measured, found, "hold")
+        assert values["hold_ns"] == pytest.approx(0.1)
+        assert not any(name.startswith("setup") for name in values)
+
+
+def test_each_bench_searches_only_its_own_kind():
+    for kind in setup_hold.KINDS:
+        assert {item.kind for item in setup_hold.searches_of(kind)} == {kind}
+        assert len(setup_hold.searches_of(kind)) == 8
+    with pytest.raises(BenchError):
+        setup_hold.searches_of("nokind")
+    assert setup_hold.main(["both"]) == 2
+    assert setup_hold.main([]) == 2
 
 
 def test_brackets_leave_room_at_both_ends():
@@ -125,9 +138,18 @@ def checks_by_edge(plan):
     return found
 
 
+def plans(offset):
+    """The setup and the hold chain, every search at one offset."""
+    return [setup_hold.plan_round({item: offset for item in ALL_SEARCHES}, kind)
+            for kind in setup_hold.KINDS]
+
+
 def test_every_search_has_one_check():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
-    judged = [item.name for check in plan.checks for item in check.searches]
+    judged = []
+    for plan, kind in zip(plans(100), setup_hold.KINDS):
+        names = [item.name for check in plan.checks for item in check.searches]
+        assert all(name.startswith(kind) for name in names)
+        judged += names
     assert sorted(judged) == sorted(item.name for item in ALL_SEARCHES)
 
 
@@ -141,7 +163,11 @@ def mask_of(group, bits):
 
 @pytest.mark.parametrize("offset", [-480, -100, 100, 800])
 def test_each_flop_leaves_a_known_level_and_the_input_moves_at_its_offset(offset):
-    plan = setup_hold.plan_round({item: offset for item in ALL_SEARCHES})
+    for plan in plans(offset):
+        each_flop_leaves_a_known_level(plan, offset)
+
+
+def each_flop_leaves_a_known_level(plan, offset):
     tests = checks_by_edge(plan)
     for edge, items in tests.items():
         index = plan.edges.index(edge)
@@ -173,7 +199,11 @@ def test_each_flop_leaves_a_known_level_and_the_input_moves_at_its_offset(offset
 
 
 def test_nothing_between_a_primer_and_its_read_test_can_move_dout():
-    plan = setup_hold.plan_round({item: 0 for item in ALL_SEARCHES})
+    for plan in plans(0):
+        nothing_between_a_primer_and_its_read(plan)
+
+
+def nothing_between_a_primer_and_its_read(plan):
     by_edge = checks_by_edge(plan)
     primers = {check.edge: check for check in plan.checks if check.kind == "primer"}
     # the dout set at time zero primes the first read
@@ -194,7 +224,7 @@ def test_nothing_between_a_primer_and_its_read_test_can_move_dout():
             else:
                 assert group_at(plan, "we", between) == 1
         before = plan.edges[index - 1]
-        assert all(item.group != "we" for item, _ in by_edge[before])
+        assert all(item.group != "we" for item, _ in by_edge.get(before, []))
         assert group_at(plan, "we", before) == 1
 
 
@@ -204,24 +234,25 @@ def test_din_word_holds_new_setup_and_old_hold_levels():
 
 def test_words_of_the_address_rows_differ_in_eight_bits():
     # a failed address test writes its word into the other of rows 0 and 15
-    plan = setup_hold.plan_round({item: 0 for item in ALL_SEARCHES})
-    rows = (setup_hold.ADDRESS_LOW, setup_hold.ADDRESS_HIGH)
-    words = [plan.memory[row] for row in rows]
-    words += [check.word for check in plan.checks if check.kind == "write" and check.row in rows]
-    words += [plan.dout]
-    assert len(words) == len(set(words))
-    for first in words:
-        for second in words:
-            assert first == second or bin(first ^ second).count("1") >= 8
+    for plan in plans(0):
+        rows = (setup_hold.ADDRESS_LOW, setup_hold.ADDRESS_HIGH)
+        words = [plan.memory[row] for row in rows]
+        words += [check.word for check in plan.checks
+                  if check.kind == "write" and check.row in rows]
+        words += [plan.dout]
+        assert len(words) == len(set(words))
+        for first in words:
+            for second in words:
+                assert first == second or bin(first ^ second).count("1") >= 8
 
 
 def test_round_ends_after_the_last_check():
-    plan = setup_hold.plan_round({item: 0 for item in ALL_SEARCHES})
-    assert len(plan.edges) == 14
-    last = max(check.edge for check in plan.checks)
-    assert last == plan.edges[-1]
-    assert setup_hold.stop_time(plan) > setup_hold.check_end(last)
-    assert setup_hold.stop_time(plan) < last + setup_hold.PERIOD
+    for plan in plans(0):
+        assert len(plan.edges) == 8
+        last = max(check.edge for check in plan.checks)
+        assert last == plan.edges[-1]
+        assert setup_hold.stop_time(plan) > setup_hold.check_end(last)
+        assert setup_hold.stop_time(plan) < last + setup_hold.PERIOD
 
 
 # judging on an ideal macro
@@ -308,8 +339,18 @@ def ideal_table(plan, sample_shift=None):
 
 
 def judged(offsets, shift=None):
-    plan = setup_hold.plan_round(offsets)
-    return setup_hold.judge(ideal_table(plan, shift), plan, NETS, VDD), plan
+    """Results of both chains on the ideal macro, for the searches that offsets gives."""
+    results = {}
+    for kind in setup_hold.KINDS:
+        mine = {item: offset for item, offset in offsets.items() if item.kind == kind}
+        if mine:
+            plan = setup_hold.plan_round(mine, kind)
+            results.update(setup_hold.judge(ideal_table(plan, shift), plan, NETS, VDD))
+    return results, None
+
+
+def plan_of(kind, offset=100):
+    return setup_hold.plan_round({item: offset for item in ALL_SEARCHES}, kind)
 
 
 def test_ideal_macro_passes_early_inputs_and_fails_late_ones():
@@ -335,7 +376,7 @@ def test_search_on_the_ideal_macro_finds_its_sampling_points():
 
 
 def test_pulse_on_another_row_fails_the_test():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
+    plan = plan_of("setup")
     table = ideal_table(plan)
     check = next(check for check in plan.checks if check.searches == [BY_NAME["setup_addr_rise"]])
     time = table["time"]
@@ -348,8 +389,9 @@ def test_pulse_on_another_row_fails_the_test():
     assert sum(1 for passed in results.values() if not passed) == 1
 
 
-def test_read_that_never_moves_dout_fails():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
+@pytest.mark.parametrize("kind", setup_hold.KINDS)
+def test_read_that_never_moves_dout_fails(kind):
+    plan = plan_of(kind)
     table = ideal_table(plan)
     check = next(check for check in plan.checks if check.kind == "read")
     time = table["time"]
@@ -364,7 +406,7 @@ def test_read_that_never_moves_dout_fails():
 
 
 def test_failed_primer_stops_the_run():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
+    plan = plan_of("hold")
     table = ideal_table(plan)
     primer = next(check for check in plan.checks if check.kind == "primer")
     start = bisect.bisect_left(table["time"], primer.edge)
@@ -375,8 +417,23 @@ def test_failed_primer_stops_the_run():
         setup_hold.judge(table, plan, NETS, VDD)
 
 
-def test_access_before_the_first_edge_stops_the_run():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
+def test_failed_loading_edge_stops_the_run():
+    plan = plan_of("setup")
+    table = ideal_table(plan)
+    first = plan.checks[0]
+    assert first.kind == "idle" and not first.searches
+    time = table["time"]
+    wordline = table["v(xdut.wl3)"]
+    for index, at in enumerate(time):
+        if first.edge + 1e-9 <= at < first.edge + 1.5e-9:
+            wordline[index] = 0.5 * VDD
+    with pytest.raises(BenchError, match="own idle edge"):
+        setup_hold.judge(table, plan, NETS, VDD)
+
+
+@pytest.mark.parametrize("kind", setup_hold.KINDS)
+def test_access_before_the_first_edge_stops_the_run(kind):
+    plan = plan_of(kind)
     table = ideal_table(plan)
     name = f"v({setup_hold.node(3, setup_hold.ADDRESS_HIGH, NETS)})"
     table[name] = [VDD - value for value in table[name]]
@@ -403,8 +460,9 @@ def test_mixed_failures_are_charged_only_to_their_own_searches():
         assert charged(failing) == failing
 
 
-def test_short_table_fails():
-    plan = setup_hold.plan_round({item: 100 for item in ALL_SEARCHES})
+@pytest.mark.parametrize("kind", setup_hold.KINDS)
+def test_short_table_fails(kind):
+    plan = plan_of(kind)
     table = ideal_table(plan)
     keep = bisect.bisect_left(table["time"], plan.edges[-3])
     short = {name: values[:keep] for name, values in table.items()}
@@ -412,8 +470,9 @@ def test_short_table_fails():
         setup_hold.judge(short, plan, NETS, VDD)
 
 
-def test_pin_offset_is_read_from_the_pins():
-    plan = setup_hold.plan_round({item: 240 for item in ALL_SEARCHES})
+@pytest.mark.parametrize("kind", setup_hold.KINDS)
+def test_pin_offset_is_read_from_the_pins(kind):
+    plan = plan_of(kind, 240)
     table = ideal_table(plan)
     for check in plan.checks:
         for item in check.searches:
@@ -448,9 +507,9 @@ class DeckLibrary:
     nets = NETS
 
 
-def round_deck():
+def round_deck(kind="setup"):
     offsets = {item: 0 for item in ALL_SEARCHES}
-    plan = setup_hold.plan_round(offsets)
+    plan = setup_hold.plan_round(offsets, kind)
     return plan, setup_hold.deck(plan, "header.spice", DeckLibrary())
 
 

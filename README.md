@@ -50,7 +50,7 @@ cycles with cs low before its test, and no wordline pulse occurs in those cycles
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 cs, we, addr and din must be stable from 0.2 ns before to 0.5 ns after the rising clk edge at
-the pins. setup_hold finds each input group's setup and hold for either data edge on the whole
+the pins. setup_search and hold_search find each input group's setup and hold for either data edge on the whole
 macro, and an input counts as captured only when the access is correct: the right word
 written, the right dout, and no other wordline above 10% of vdd. Its worst figures over the five
 corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after the edge) and
