@@ -1,7 +1,7 @@
 """Critical charge benches: python3 -m habsram.qcrit fresh|aging.
 
-Run by signoff as command benches. Each Qcrit step is one ngspice process, with the corner's
-header from $SIGNOFF_HEADER, in its own file under $SIGNOFF_DIR. The fresh bench takes the
+Run by signoff as command benches. Each Qcrit search is one ngspice session, with the corner's
+header from $SIGNOFF_HEADER, in its own files under $SIGNOFF_DIR, and each step a run in it. The fresh bench takes the
 column from $SIGNOFF_NETLIST (extracted once drawn); the aging bench keeps the schematic cell.
 Figures go to standard output as `name = number`; a failed run exits non-zero.
 """
@@ -36,39 +36,45 @@ class Strike:
         self.aged = tuple(aged)
         self.shift = shift
 
-    def deck(self, header, vdd, charge, tau):
-        # A strike near the threshold leaves the latch close to metastable, and at ss_cold it
-        # can take nanoseconds to settle, so the run goes on for 5 ns after the pulse. The PWL
-        # corners are breakpoints, so the pulse itself is resolved at any step bound.
-        stop = STRIKE_START + 15 * tau + SETTLE
-        step = 5 * PICO
-        source = pulse.pwl(pulse.strike_points(charge, tau, start=STRIKE_START))
-        control = ["set num_threads=1"]
-        control += aging.age_lines(self.aged, self.shift)
-        control += [
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-            f"meas tran struck_end find v({self.struck}) at={stop - 10 * step:.4e}",
-            f"meas tran other_end find v({self.other}) at={stop - 10 * step:.4e}",
-            'echo "struck_final = $&struck_end"',
-            'echo "other_final = $&other_end"',
-        ]
+    def deck(self, header, vdd, tau):
+        """The cell with a strike of the pulse's shape at tau, whose size a run sets.
+
+        The source's control voltage is the pulse's current for 1 fC, in A, and the gain is
+        the charge in fC, so the struck node sees I = (2/sqrt(pi))(Q/tau)sqrt(t/tau)exp(-t/tau).
+        """
+        shape = pulse.pwl(pulse.strike_points(FEMTO, tau, start=STRIKE_START))
         return "\n".join(
             [
-                "* critical charge strike",
+                "* critical charge strikes: one cell, one stored state, one tau",
                 f".include {header}",
                 self.netlist,
-                f"istrike {self.struck} 0 {source}",
+                f"vstrike_shape strike_shape 0 {shape}",
+                f"gstrike {self.struck} 0 strike_shape 0 0",
                 f".ic v({self.struck})={vdd:.4f} v({self.other})=0",
-                ".control",
-                *control,
-                ".endc",
                 ".end",
                 "",
             ]
         )
 
-    def flips(self, header, vdd, folder, name, charge, tau):
-        log = ngspice.run(self.deck(header, vdd, charge, tau), folder, name)
+    def commands(self, charge_fc, tau):
+        """One strike of charge_fc: the transient and the latch's two nodes at its end."""
+        # A strike near the threshold leaves the latch close to metastable, and at ss_cold it
+        # can take nanoseconds to settle, so the run goes on for 5 ns after the pulse. The PWL
+        # corners are breakpoints, so the pulse itself is resolved at any step bound.
+        stop = STRIKE_START + 15 * tau + SETTLE
+        step = 5 * PICO
+        return [
+            f"alter gstrike gain={charge_fc:.9e}",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"meas tran struck_end find v({self.struck}) at={stop - 10 * step:.4e}",
+            f"meas tran other_end find v({self.other}) at={stop - 10 * step:.4e}",
+            'echo "struck_final = $&struck_end"',
+            'echo "other_final = $&other_end"',
+            "destroy all",
+        ]
+
+    def flips(self, session, vdd, name, charge_fc, tau):
+        log = session.batch(self.commands(charge_fc, tau))
         values = ngspice.measures(log, ["struck_final", "other_final"])
         struck, other = values["struck_final"], values["other_final"]
         # Only a settled latch decides; anything in between is an error, never a hold.
@@ -80,14 +86,25 @@ class Strike:
 
 
 def critical_charge(strike, header, vdd, folder, label, tau):
+    """Qcrit in fC of one strike setting, every step a run in one ngspice session.
+
+    The session keeps the cell, its mismatch draw and its aged thresholds, and each step
+    only sets the strike's size and runs the transient again; folder/label.log holds them all.
+    """
     count = {"runs": 0}
+    session = ngspice.Session(strike.deck(header, vdd, tau), folder, label)
+    try:
+        if strike.aged:
+            session.batch(aging.age_lines(strike.aged, strike.shift))
 
-    def flips(charge_fc):
-        count["runs"] += 1
-        name = f"{label}_{count['runs']:02d}"
-        return strike.flips(header, vdd, folder, name, charge_fc * FEMTO, tau)
+        def flips(charge_fc):
+            count["runs"] += 1
+            name = f"{label} step {count['runs']}"
+            return strike.flips(session, vdd, name, charge_fc, tau)
 
-    return search.bisect_threshold(flips, LOW_FC, HIGH_FC, CAP_FC)
+        return search.bisect_threshold(flips, LOW_FC, HIGH_FC, CAP_FC)
+    finally:
+        session.close()
 
 
 def include(*cells):
