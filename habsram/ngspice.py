@@ -97,6 +97,7 @@ def measures(log, required):
 
 # Words that end a batch of an interactive session, besides the fatal ones of a batch run
 SESSION_FATAL = FATAL + ("no such command", "unknown parameter")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 class Session:
@@ -166,7 +167,11 @@ class Session:
             printed.append(line)
         self.transcript.flush()
         text = "".join(printed)
+        sent = set(commands)
         for line in text.splitlines():
+            # ngspice repeats each command after its prompt; a command is no fatal line
+            if PROMPT.sub("", line).strip() in sent:
+                continue
             lowered = line.lower()
             if any(word in lowered for word in SESSION_FATAL) and "warning" not in lowered:
                 self.close()

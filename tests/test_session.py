@@ -53,3 +53,13 @@ def test_a_batch_over_its_time_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="took over 2 s"):
         session.batch(["tran 0.01p 1u 0 0.01p"])
     assert session.process.poll() is not None
+
+
+def test_a_command_that_names_a_fatal_word_is_no_error(tmp_path):
+    # the deck's name holds "error", and ngspice repeats the source command
+    session = ngspice.Session(RC, str(tmp_path), "error_free")
+    try:
+        printed = session.batch(["echo done"])
+    finally:
+        session.close()
+    assert "done" in printed
