@@ -60,9 +60,11 @@ cload15 dout15 0 10f
 .options klu bypass=1
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .control
-* The internal step is bounded at 500 ps, and the truncation error control takes small
-* steps at every edge. The table is written at the simulator's own time points.
-tran 100p 1382n 0 500p
+* The internal step is bounded at 2 ns, and the truncation error control takes small
+* steps at every edge. At tt access_ns was 1.7123 ns against 1.705 ns with a tenth of the
+* bound (design notes, time step of the macro benches). The table is written at the
+* simulator's own time points.
+tran 100p 1382n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

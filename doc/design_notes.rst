@@ -238,6 +238,49 @@ place of the trapezoidal rule needed 2050 accepted timepoints and took 352 s. So
 bench costs in proportion to its clock edges, and its CPU time is cut by running fewer edges,
 never by a looser tolerance.
 
+Operating points with held nodes
+--------------------------------
+
+The profile above did not separate the operating point from the transient. ``rusage all`` at
+the end of setup_hold's first round at tt (the deck of ``signoff sim signoff/habsram16.toml
+setup_hold --corner tt``, run again alone, extracted column) gave 221.6 s of analysis, of which
+122.7 s was the transient and 98.9 s the operating point: 55 iterations at about 1.8 s each,
+against 11 ms for a transient iteration. At fnsp_hot, where the operating point needs dynamic
+gmin stepping, it was 295 s of 410 s. The cost is the 544 nodes that the round held with
+``.ic`` (q and qb of all 256 cells, and the 16 output latches): ngspice holds such a node by
+clearing its matrix row against every node of the deck, at every iteration of the operating
+point. ``.nodeset`` is held the same way for fewer iterations (83.8 s at tt, 155.6 s at
+fnsp_hot), and the same deck with no held node reached its operating point in 2.2 s. The
+column_sense read, with 64 held nodes, spent about 4 s of its 9.7 s of analysis there.
+
+The benches now pull each held node to its level with a behavioural current source, 1 mS times
+the node's distance from its level, gated by a window that is 1 in the operating point and let
+go between 10 and 100 ps (habsram.hold). After 100 ps every such source carries exactly zero
+current. The first round at tt then took 115.7 s of analysis (1293 accepted time points
+against 1281), and every saved waveform stayed within 0.5 mV of the ``.ic`` run's. setup_hold
+gave the same 16 figures as before at tt and fnsp_hot (runs v2 sh_tt and sh_fnsp_hot,
+``signoff sim signoff/habsram16.toml setup_hold --corner tt`` and ``--corner fnsp_hot``), in
+7.6 and 6.9 minutes of wall time on a machine running five other simulations, against 14 and
+23 minutes in CI. Its judge already fails a round whose memory or dout moved before the first
+edge. column_sense's read gave the same waveforms within 24 uV with the cells held by
+``.nodeset`` in place of ``.ic`` (tt sample 1, run by hand), and the pulls moved the splits of
+tt samples 1 and 2 by -12.8 and +11.9 mV of about 1.55 V, which is the read's time
+discretisation at sense_enable (a few ps on a bitline falling at about 1.5 V/ns); the offsets
+moved by -0.003 and +0.11 mV. macro_startup holds three nodes of the cycle flop with ``.ic``,
+and its operating point takes 3.7 s at tt, so it keeps them.
+
+Step bounds of the power benches
+--------------------------------
+
+macro_power and macro_standby give ngspice no step bound, so it takes the print step, 100 ps.
+Two cheaper settings were tried at their rows' corners, each against a tenth of its bound, and
+neither is used. macro_power with device bypass and a 500 ps bound gave 167.97 uA at tt in
+2.9 minutes, against 166.18 uA with a 50 ps bound (1.1% apart, run on copies of the tree with
+``signoff sim signoff/habsram16.toml macro_power --corner tt``), and CI's deck gives 166.6 uA.
+macro_standby with bypass gave 0.4986 uA at ff_hot with a 1 ns bound and 0.5071 uA with a
+100 ps bound (1.7% apart), against CI's 0.491 uA without bypass: bypass leaves idle devices'
+currents stale, which is all that a leakage figure is made of.
+
 Systematic offset of the drawn sense amplifier
 ----------------------------------------------
 
@@ -302,14 +345,17 @@ the read cell. The read direction of a sample also depended on it, so 36 samples
 and 4 the other.
 
 The supplies are now at full value from t = 0, and the operating point holds every cell of
-the column and every other column's cell on the read row at a stored state with ``.ic`` on
-its q and qb nodes. The nodes are found by name in the listed netlist, as ``xcol.xcellN.q``
+the column and every other column's cell on the read row at a stored state on its q and qb
+nodes (first with ``.ic``, now with the pulls of habsram.hold, see "Operating points with held
+nodes" below). The nodes are found by name in the listed netlist, as ``xcol.xcellN.q``
 on the schematic and ``xcol.xcellN_q`` on the flat extraction, and the deck is not written
 when one is missing. Row r of bit b holds bit b of the macro benches' checkerboard word for
 address r (0xAAAA on even rows, 0x5555 on odd ones), so the read cell holds 0 and every read
 pulls bl low. The output gating latch starts reset (latch low). The rest of the slice takes
 the state of its operating point, and check_idle still requires it idle 100 ps before the
-clock edge. A read that decides against the stored state now fails the sample.
+clock edge. A read that decides against the stored state now fails the sample, and so does a
+held cell or the latch that is more than 10% of vdd from its level 100 ps before the clock
+edge (check_stored).
 
 In runs sensefix_tt and sensefix_ss_cold no cell node of the column is between 20% and 80% of
 vdd 100 ps before the clock edge. Every cell node is within 0.01 mV of its rail there, and
@@ -416,14 +462,26 @@ with the default of 7. Without ``bypass=1`` the read needed fewer iterations (97
 
 A trial starts 100 ps before the clock edge, where check_idle has seen the slice idle, from an
 operating point with every undriven net of the column and its output gating held at the
-read's value there (``.ic``). A trial takes about 1.1 s (median wall time on the loaded
-machine), against about 1.35 s when each trial replayed the read from t = 0.
+read's value there (``.ic``). A trial took about 1.1 s in a process of its own (median wall
+time on the loaded machine), against about 1.35 s when each trial replayed the read from
+t = 0. Of the 1.16 s of tt sample 1's second trial, 0.91 s was loading (0.30 s), subcircuit
+expansion (0.47 s) and parsing (0.14 s) of the trial deck, and 0.37 s the analysis. The
+trials of a sample now run in one ngspice session in pipe mode (habsram.ngspice.Session): the
+deck is sourced once, each bitline's sink is a voltage-controlled current source on a
+unit-shaped window, and a trial alters the sunk bitline's gain and runs the transient again.
+The thresholds are printed once and compared with the read's. In run v3_cs_tt (``signoff sim
+signoff/habsram16.toml column_sense --corner tt --samples 2 -j 2``, extracted column) both
+samples gave the offsets and splits of one process a trial (3.18825 and -16.9457 mV), and the
+five trials of sample 2 took 2.1 s of wall time in all.
 
 The 40 samples took 797.4 CPU s (user and system), or 19.9 s a sample, at tt (run
 sensefix_tt) and 776.7 s, or 19.4 s a sample, at ss_cold (run sensefix_ss_cold), against
 851.8 s and 800.7 s in runs sense_tt and sense_ss_cold. All four ran on the extracted column
 on a loaded machine, with ``-j 2`` on two cores. Every new sample closed its search in three
 to five trials. The read holds the sample near 20 s, which is the budget of the CPU table.
+With the start-up pulls and the trial session, sample 2 of run v3_cs_tt took 12.6 s from its
+first file to its last (read 9.8 s, trials 2.1 s), and the two samples 28.0 CPU s with their
+signoff set-up.
 
 Time step of the macro benches
 ------------------------------
@@ -461,9 +519,10 @@ Setup and hold search
 setup_hold first closed its 16 searches to 40 ps in five rounds of 17 edges, one whole-macro
 run a round, and took 1412 CPU-s at tt (``signoff sim signoff/habsram16.toml setup_hold
 --corner tt``, extracted column), which CI could not carry at five corners. A round is now 14
-edges: the first test edge also loads every flop, the first read starts from a dout set by
-``.ic``, and the run stops 100 ps after the last check's window. Three rounds over brackets of
-960 ps close each search to 120 ps, and the bench prints that resolution. A first try with
+edges: the first test edge also loads every flop, the first read starts from a dout set at
+the start (first by ``.ic``, now by the pulls of habsram.hold), and the run stops 100 ps
+after the last check's window. Three rounds over brackets of 960 ps close each search to
+120 ps, and the bench prints that resolution. A first try with
 640 ps brackets, (-440, 200) ps for setup and (-160, 480) ps for hold, failed at ss_cold: a
 rising din bit arriving 360 ps after the edge at its source was still captured, so that search
 passed at every trial and the bench stopped, as it must when a threshold lies outside its
@@ -478,6 +537,21 @@ later (1707 against 1687 ps), more than the 1% that a bound must keep. A 500 ps 
 reproduced the 1 ns run there to 0.1 ps, so the move is not plain step convergence, and its
 cause was not found. No pass or fail depends on it, because the bench only needs dout within
 5 ns.
+
+setup_hold then ran as two benches, setup_search and hold_search (``python3 -m
+habsram.setup_hold setup`` and ``hold``), each with its own chain of eight edges in place of
+one chain of fourteen, because in the CI run of commit d6fe150 setup_hold started 22 minutes
+in, after the benches of every locked row, and its corners took 10 to 11 minutes beside seven
+other whole-macro runs. The setup chain starts with an edge that samples cs low, which only
+loads the flops and fails the run if it accesses anything; the hold chain starts with the
+hold of cs rising, as before. Each test still follows an edge that sampled its input at the
+other level and that tests another input, and the words written to rows 0 and 15 still differ
+from each other and from the start-up words in eight bits or more (tests/test_setup_hold.py).
+In runs v4 (``signoff sim signoff/habsram16.toml setup_search --corner tt`` and so on,
+extracted column, seven simulations at once) the two benches gave the CI run's figures: setup
+-0.023879 ns at tt and -0.019090 ns at ff_hot (against -0.023879 and -0.019082), hold
+0.171066 ns at tt and 0.324931 ns at ss_cold (against 0.171129 and 0.32492), and each took
+5.5 to 6.4 minutes.
 
 CPU time of CI
 --------------
