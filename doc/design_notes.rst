@@ -241,8 +241,8 @@ never by a looser tolerance.
 Operating points with held nodes
 --------------------------------
 
-The profile above did not separate the operating point from the transient. ``rusage all`` at
-the end of setup_hold's first round at tt (the deck of ``signoff sim signoff/habsram16.toml
+The profile above gave the operating point about 1 s. In the rounds that start from held
+memory it is much more: ``rusage all`` at the end of setup_hold's first round at tt (the deck of ``signoff sim signoff/habsram16.toml
 setup_hold --corner tt``, run again alone, extracted column) gave 221.6 s of analysis, of which
 122.7 s was the transient and 98.9 s the operating point: 55 iterations at about 1.8 s each,
 against 11 ms for a transient iteration. At fnsp_hot, where the operating point needs dynamic
@@ -280,6 +280,20 @@ neither is used. macro_power with device bypass and a 500 ps bound gave 167.97 u
 macro_standby with bypass gave 0.4986 uA at ff_hot with a 1 ns bound and 0.5071 uA with a
 100 ps bound (1.7% apart), against CI's 0.491 uA without bypass: bypass leaves idle devices'
 currents stale, which is all that a leakage figure is made of.
+
+Critical charge steps in one session
+------------------------------------
+
+Each step of a Qcrit bisection was one ngspice process. A qcrit_fresh step at tt (the deck of
+step 5 of the q1 search from the CI run of commit d6fe150, run again with ``rusage all``) took
+3.76 s, of which 0.80 s was loading, expanding and parsing the column, and 3.05 s the
+transient. A qcrit_aging step on the bitcell alone is mostly that start-up. Each search now
+runs its steps in one ngspice session (habsram.ngspice.Session): the strike is a
+voltage-controlled current source on a pulse of 1 fC, whose gain a step sets to the charge in
+fC, and an aged case's thresholds are altered once after the deck is loaded. At tt
+qcrit_fresh gave 20.5 fC and qcrit_aging 0.922717, the CI run's figures, in 74 s and 30 s of
+wall time, each beside the other and one macro run (runs v5, ``signoff sim signoff/habsram16.toml
+qcrit_fresh --corner tt`` and ``qcrit_aging``), against 1.7 and 1.6 minutes in that CI run.
 
 Systematic offset of the drawn sense amplifier
 ----------------------------------------------
@@ -513,6 +527,19 @@ within its 30 minutes. So CI keeps the default, and read_access and the access t
 README gives from CI are about 5% longer than the converged figure. The other macro benches
 (macro_startup, macro_power, setup_hold) run at the same tolerance.
 
+Since the figure follows the truncation error and not the bound, macro_function's bound is now
+2 ns, which lets the idle stretch of each cycle go in fewer steps. At tt it read in 1.7123 ns
+with no bit error (run mf2n, ``signoff sim signoff/habsram16.toml macro_function --corner tt``
+on a copy of the tree with the one line changed), against 1.705 ns with a tenth of the bound
+(the table above), 0.4% apart, and 1.71204 ns at 500 ps in the CI run of commit d6fe150. At
+ss_cold and fnsp_hot it read in 2.8171 and 2.0477 ns with no bit error (runs v6), against
+2.80988 and 2.0478 ns in that CI run. The runs kept 6229, 5950 and 5946 time points against
+7534, 7107 and 7129 at 500 ps, 17% fewer; they ran beside other simulations, so their times
+say nothing of the saving. macro_startup's bound went from 500 ps to 2 ns as well: at tt it
+gave a clear time of 0.96171 ns, access 1.766 ns, no extra pulse and no bit error with both a
+2 ns and a 200 ps bound (runs v6 st_s2n and st_s200p), in 573 time points against 1075, and
+724 at 500 ps.
+
 Setup and hold search
 ---------------------
 
@@ -557,35 +584,64 @@ CPU time of CI
 --------------
 
 Each bench was given a budget a corner before it was built, in CPU minutes of one core. The
-measured columns are the wall time of each run inside the CI run of commit 892c368 (``.ci/run``
-on a clean clone, 8 cores, every core busy for the first 25 minutes), read from the run
-folders, so they include the slowdown of eight simulations sharing the memory. column_sense is
-the sum of its 40 samples. The small benches write their folders faster than the file times
-resolve, so their sum is given for all five corners.
+measured columns are the wall time of each run inside the CI run of commit eafe767
+(``.ci/run`` on a clean clone, 8 cores), read from the run folders' file times, so they include
+the slowdown of eight simulations sharing the memory. column_sense is the sum of its 40
+samples, and cell_snm and cell_write the sum of their 200 samples. The last column is the sum
+in the CI run of commit 892c368, before the changes of this section.
 
-===================  ======  =====  =======  ======  ========  =========  =======
-Bench                Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum
-===================  ======  =====  =======  ======  ========  =========  =======
-macro_function       15      16.5   16.4     15.4    14.6      15.9       78.8
-column_sense         13.3    17.1   18.4     18.8    15.2      19.4       88.9
-setup_hold           14      13.6   14.2     12.4    23.1      24.2       87.5
-macro_startup        3       2.1    2.3      1.9     2.0       2.4        10.7
-qcrit_fresh          2       1.5    1.5      1.5     1.5       1.5        7.5
-qcrit_aging          2       1.3    1.2      1.3     1.2       1.3        6.3
-cell_snm, cell_write 2       \-     \-       \-      \-        \-         about 6
-aging_calibration    0.5     \-     \-       \-      \-        \-         under 1
-macro_power          6       5.9    \-       \-      \-        \-         5.9
-macro_standby        4       \-     \-       3.2     \-        \-         3.2
-fault_missing_read   3       2.3    2.3      2.0     2.0       2.3        10.9
-column.toml          1       \-     \-       \-      \-        \-         under 1
-===================  ======  =====  =======  ======  ========  =========  =======
+=====================  ======  =====  =======  ======  ========  =========  =====  =======
+Bench                  Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum    892c368
+=====================  ======  =====  =======  ======  ========  =========  =====  =======
+macro_function         15      16.3   16.4     13.3    15.0      16.0       77.0   78.8
+column_sense           13.3    12.3   11.5     14.3    13.1      12.3       63.5   88.9
+setup_search           7       6.5    7.2      6.3     6.1       6.9        33.0   \-
+hold_search            7       6.9    6.9      6.0     5.6       6.3        31.6   \-
+setup_hold (both)      14      \-     \-       \-      \-        \-         \-     87.5
+macro_startup          3       2.1    2.2      2.0     2.0       2.0        10.3   10.7
+qcrit_fresh            2       1.4    1.5      1.5     1.4       1.7        7.5    7.5
+qcrit_aging            2       0.6    0.7      0.5     0.5       0.6        2.9    6.3
+cell_snm, cell_write   2       \-     \-       \-      \-        \-         5.3    about 6
+aging_calibration      0.5     \-     \-       \-      \-        \-         0.1    under 1
+macro_power            6       6.1    \-       \-      \-        \-         6.1    5.9
+macro_standby          4       \-     \-       3.9     \-        \-         3.9    3.2
+fault_missing_read     3       \-     \-       \-      \-        \-         1.8    10.9
+column.toml            1       \-     \-       \-      \-        \-         <1     <1
+=====================  ======  =====  =======  ======  ========  =========  =====  =======
 
-The whole run took 3139 s of wall time and 18262 CPU-s (304 CPU minutes), against the 240
-that 8 cores give in 30 minutes. In this run the benches started in the order of the rows that
-name them, the locked rows first, so setup_hold, which only the project's last rows name,
-started 25 minutes in, and its fnsp_hot and snfp_cold runs took 23 and 24 minutes on a
-machine that was otherwise idle by then. The fault reran macro_startup at five corners after
-that. A separate configuration would start setup_hold at once, but five more whole-macro
-runs beside the first eight need about 31 GB against the machine's 23 GB. So CI misses its 30
-minutes by 22, and a shorter setup and hold search, a single round of the whole macro with the
-bracketing done on a smaller deck, is the next lever.
+fault_missing_read is given as the wall time of its five runs side by side (109 s).
+
+signoff starts the benches in the order of the rows that name them, the locked rows first.
+In the run of eafe767 the five macro_function corners and column_sense's samples filled the
+first 16 to 18 minutes, and the last locked bench (qcrit_fresh) ended 20.0 minutes in.
+setup_search started 19.5 minutes in and hold_search from 20.0 minutes, with macro_startup,
+macro_power and macro_standby beside them, and the last of them ended 32.3 minutes in; the
+fault took 1.8 minutes after that. A whole-macro run slows down when seven others share the
+memory: macro_function at tt took 10.3 minutes alone (617 CPU-s, "Time step of the macro
+benches", 500 ps bound) and 16.3 minutes in CI, and in the run of d6fe150 eight whole-macro
+runs at once held 21.5 GB of the machine's 23 GB.
+
+The CI runs so far, each ``.ci/run`` on a clean clone with ../shared beside it and an empty
+HOME, on 8 cores:
+
+========  ==========  ==============================================================
+Commit    make check  Change
+========  ==========  ==============================================================
+892c368   3139 s      the column drawn and extracted, setup_hold and macro_startup added
+1f6a0a2   3124 s      setup_hold's rows first among the project's rows
+d6fe150   2231 s      held nodes pulled in place of .ic, a sample's trials in one
+                      session, the unit tests beside the signoff runs
+eafe767   2050 s      setup and hold as two benches, bypass in macro_power and
+                      macro_startup, Qcrit steps in one session, a 2 ns step bound in
+                      macro_function and macro_startup
+========  ==========  ==============================================================
+
+So CI still misses its 30 minutes, by 4 in the last run, and ``ci_time`` stays on
+signoff/pending with that figure. What is left is the locked rows' own work, about 20
+minutes of the first phase, and the setup and hold searches: 48 edges of the whole macro at
+each corner, in three bisection rounds over brackets of 960 ps. Levers that were tried and not
+taken are in "Step bounds of the power benches". Levers not tried: per-search brackets taken
+from the thresholds' known spread, which would close each search in two rounds but fail the
+bench as soon as a design change moves a threshold by a bin, and fewer whole-macro runs at once
+against the memory slowdown, which also leaves cores idle. No row, corner, sample count,
+stimulus or resolution was cut.

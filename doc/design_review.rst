@@ -143,19 +143,25 @@ table (C1, C2) that came up in the same pass.
        macro_standby ran at five corners for rows that hold at one. Faults aimed at
        macro_function would add a whole macro run after every other check.
      - blocking
-     - column_sense is a Python search, one ngspice process a trial, with the column alone in
-       each trial, at about 20 s a sample. macro_function uses device bypass, checked against
-       a run without it. macro_power and macro_standby run in CI at their rows' corners, and
-       ``make power-corners`` records the others in doc/power_corners.csv. The planted
-       circuit fault aims at the short macro_startup bench, ``make check`` runs the
-       configurations side by side, and setup_hold closes its searches in three rounds of one
-       macro run each. No row, corner, sample count or stimulus was cut.
-     - The CI run of commit 892c368 took 52 minutes on 8 cores (304 CPU minutes), so the
-       repair is partial: the new setup_hold bench, which signoff starts last, and its two
-       slowest corners keep CI over its 30 minutes. The CPU table is in the design notes,
-       and ``ci_time`` stays on ``signoff/pending``.
+     - column_sense is a Python search with the column alone in each trial, and a sample's
+       trials run in one ngspice session. macro_function, macro_power and macro_startup use
+       device bypass, each checked against a run without it, and macro_function and
+       macro_startup a 2 ns step bound, checked against a tenth of it. macro_power and
+       macro_standby run in CI at their rows' corners, and ``make power-corners`` records the
+       others in doc/power_corners.csv. The planted circuit fault aims at the short
+       macro_startup bench, and ``make check`` runs the configurations and the unit tests side
+       by side. setup_search and hold_search close their searches in three rounds of one macro
+       run each, and every bench that held nodes with ``.ic`` in the operating point, which
+       cost setup_hold up to 72% of a round, pulls them there and lets go by 100 ps. The Qcrit
+       searches run each search in one ngspice session. No row, corner, sample count,
+       stimulus or resolution was cut.
+     - The CI runs of commits 892c368 and 1f6a0a2 took 52 minutes on 8 cores, that of d6fe150
+       37 minutes and that of eafe767 34 minutes, so the repair is partial: the locked rows'
+       benches fill the first 20 minutes, and the setup and hold searches end 32 minutes in.
+       The CPU table and the four runs are in the design notes ("CPU time of CI"), and
+       ``ci_time`` stays on ``signoff/pending``.
    * - G2
-     - qcrit_fresh included cells/*.spice itself, and column_sense switched the read cell off
+     - qcrit_fresh included ``cells/*.spice`` itself, and column_sense switched the read cell off
        by altering device parameters by name. On the drawn column the first would keep
        simulating the schematic, and the second would fail or miss the cell.
      - blocking

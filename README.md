@@ -50,12 +50,12 @@ cycles with cs low before its test, and no wordline pulse occurs in those cycles
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 cs, we, addr and din must be stable from 0.2 ns before to 0.5 ns after the rising clk edge at
-the pins. setup_search and hold_search find each input group's setup and hold for either data edge on the whole
-macro, and an input counts as captured only when the access is correct: the right word
-written, the right dout, and no other wordline above 10% of vdd. Its worst figures over the five
-corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after the edge) and
-a hold of 0.325 ns (ss_cold), found to 0.12 ns, on the extracted column in the CI run of commit
-892c368 (rows setup_time and hold_time). The function benches move their inputs 1 ns after the
+the pins. setup_search and hold_search find each input group's setup and hold for either data
+edge on the whole macro, and an input counts as captured only when the access is correct: the
+right word written, the right dout, and no other wordline above 10% of vdd. Their worst figures
+over the five corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after
+the edge) and a hold of 0.325 ns (ss_cold), found to 0.12 ns, on the extracted column in the CI
+run of commit eafe767 (rows setup_time and hold_time). The function benches move their inputs 1 ns after the
 edge.
 
 ## Results
@@ -64,7 +64,7 @@ Every bench that instantiates the column simulates the column as Magic extracts 
 layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd gates are
 simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
 whole-macro rows "met on the schematic" even though their 16 columns are extracted. The run is
-the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 892c368, which took 52 min
+the CI run (`.ci/run` on a clean clone with an empty HOME) of commit eafe767, which took 34 min
 on 8 cores and ended SIGNOFF OPEN with only the rows and parts of the model and the March C-
 controller open. signoff/column.toml ended SIGNOFF PASS in the same run.
 
@@ -72,13 +72,13 @@ controller open. signoff/column.toml ended SIGNOFF PASS in the same run.
 |---|---|---|---|---|---|
 | function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | extracted column, kit gates | met |
 | function: bit errors at every corner | 0 | 0 of 512 | all five | extracted column, kit gates | met |
-| read_access: clk to dout | 5 ns | 2.810 ns | ss_cold | extracted column, kit gates | met |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00625 | snfp_cold | extracted column | met |
+| read_access: clk to dout | 5 ns | 2.817 ns | ss_cold | extracted column, kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00629 | snfp_cold | extracted column | met |
 | read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic cell | met |
 | write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic cell | met |
 | qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 17.0 fC | fnsp_hot | extracted column | met |
 | qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 166.6 uA | tt | extracted column, kit gates | met |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 166.7 uA | tt | extracted column, kit gates | met |
 | standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.491 uA | ff_hot | extracted column, kit gates | met |
 | model_access | 15% | | | | not built |
 | bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | | | | not built |
@@ -95,15 +95,15 @@ and hold below.
 
 The extracted column against the schematic with its estimated wire loads, each at its worst
 corner. The schematic figures are from the CI run of commit b0f0e24, the extracted ones from
-the CI run of commit 892c368.
+the CI run of commit eafe767.
 
 | Figure | Schematic | Extracted column |
 |---|---|---|
-| read access, clk to dout | 2.67 ns (ss_cold) | 2.81 ns (ss_cold) |
+| read access, clk to dout | 2.67 ns (ss_cold) | 2.82 ns (ss_cold) |
 | bitline split at sense_enable | 1.48 to 1.80 V | 1.34 to 1.67 V |
 | sense offset sigma | 7.9 to 18.2 mV, 18.2 mV at ss_cold | 6.6 to 9.0 mV, 9.0 mV at ss_cold |
 | fresh critical charge, tau 33 ps | 14.19 fC (fnsp_hot) | 17.0 fC (fnsp_hot) |
-| supply current, tt | 139.9 uA | 166.6 uA |
+| supply current, tt | 139.9 uA | 166.7 uA |
 
 The drawn bitlines carry 15.1 and 15.6 fF of wire against the 7.7 fF estimate, and a row of 16
 columns 21 fF against 7.2 fF, so reads are slower, the split at sense_enable is smaller and
@@ -113,7 +113,7 @@ whose ss_cold figure the present search does not reproduce on either netlist (de
 schematic cell lacks, which raises the critical charge.
 
 The access times in CI are about 5% longer than the converged figure, because the macro
-benches keep ngspice's default truncation error to fit CI's time: at tt, 1.70 ns against
+benches keep ngspice's default truncation error to fit CI's time: at tt, 1.71 ns against
 1.62 ns with a tight truncation error (design notes, "Time step of the macro benches").
 
 Printed at every corner by `make power-corners` (doc/power_corners.csv), the supply current
@@ -130,8 +130,8 @@ five corners (doc/crossings.rst). Every row holds there except the aging calibra
 10% drop the specification places at the slow corner and 1.62 V alone.
 
 The open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
-CI takes 52 minutes on 8 cores against the 30 it aims at; the CPU table in the design notes
-shows where the time goes.
+CI took 34 minutes on 8 cores in the run of commit eafe767, against the 30 it aims at; the CPU
+table in the design notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
@@ -140,7 +140,7 @@ shows where the time goes.
 | Command | What it does |
 |---|---|
 | `make macro` | the whole macro at the typical corner, 66 cycles, with its figures |
-| `make check` | the unit tests, then `signoff run` on every configuration in signoff/, side by side |
+| `make check` | draws the column, then the unit tests and `signoff run` on every configuration in signoff/, side by side |
 | `make layout` | draws the column with Magic into build/layout and fails on a DRC error |
 | `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
 | `make column-pex` | the column's capacitance extraction, build/extracted/column.spice |
