@@ -2,7 +2,7 @@
 
 ngspice holds a .ic or .nodeset node by clearing its matrix row against every node of the
 deck, at every iteration of the operating point. With the 544 held nodes of a whole-macro deck
-that cost about 1.3 s an iteration, and 99 s of a 222 s setup and hold round at tt (design
+that cost about 1.8 s an iteration, and 99 s of a 222 s setup and hold round at tt (design
 notes, operating points with held nodes). Here each node gets a behavioural current source
 instead, a 1 mS pull towards its level while v(hold_start) is 1. v(hold_start) is 1 in the
 operating point and for the first 10 ps, and falls to 0 by 100 ps, after which every source
