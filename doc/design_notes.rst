@@ -634,9 +634,11 @@ d6fe150   2231 s      held nodes pulled in place of .ic, a sample's trials in on
 eafe767   2050 s      setup and hold as two benches, bypass in macro_power and
                       macro_startup, Qcrit steps in one session, a 2 ns step bound in
                       macro_function and macro_startup
+efc6b84   1927 s      a comment in habsram/hold.py; the same figures as eafe767, the
+                      last search ending 30.4 minutes in
 ========  ==========  ==============================================================
 
-So CI still misses its 30 minutes, by 4 in the last run, and ``ci_time`` stays on
+So CI still misses its 30 minutes, by 2 in the last run, and ``ci_time`` stays on
 signoff/pending with that figure. What is left is the locked rows' own work, about 20
 minutes of the first phase, and the setup and hold searches: 48 edges of the whole macro at
 each corner, in three bisection rounds over brackets of 960 ps. Levers that were tried and not

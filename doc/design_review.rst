@@ -156,7 +156,8 @@ table (C1, C2) that came up in the same pass.
        searches run each search in one ngspice session. No row, corner, sample count,
        stimulus or resolution was cut.
      - The CI runs of commits 892c368 and 1f6a0a2 took 52 minutes on 8 cores, that of d6fe150
-       37 minutes and that of eafe767 34 minutes, so the repair is partial: the locked rows'
+       37 minutes, that of eafe767 34 minutes and that of efc6b84 32 minutes, so the repair is
+       partial: the locked rows'
        benches fill the first 20 minutes, and the setup and hold searches end 32 minutes in.
        The CPU table and the four runs are in the design notes ("CPU time of CI"), and
        ``ci_time`` stays on ``signoff/pending``.

@@ -130,7 +130,8 @@ five corners (doc/crossings.rst). Every row holds there except the aging calibra
 10% drop the specification places at the slow corner and 1.62 V alone.
 
 The open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
-CI took 34 minutes on 8 cores in the run of commit eafe767, against the 30 it aims at; the CPU
+CI took 34 minutes on 8 cores in the run of commit eafe767 and 32 minutes, with the same
+figures, in the run of efc6b84, which changed a comment, against the 30 it aims at; the CPU
 table in the design notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
