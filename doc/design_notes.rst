@@ -486,7 +486,11 @@ unit-shaped window, and a trial alters the sunk bitline's gain and runs the tran
 The thresholds are printed once and compared with the read's. In run v3_cs_tt (``signoff sim
 signoff/habsram16.toml column_sense --corner tt --samples 2 -j 2``, extracted column) both
 samples gave the offsets and splits of one process a trial (3.18825 and -16.9457 mV), and the
-five trials of sample 2 took 2.1 s of wall time in all.
+five trials of sample 2 took 2.1 s of wall time in all. ngspice repeats each command of a
+session after its prompt, and a first cut of the session read that repeat as output: a deck
+named aborted.sp failed at its own ``source aborted.sp`` line, since "aborted" is a fatal word
+in a log. The session now skips the commands it sent when it looks for fatal lines
+(habsram.ngspice.check_fatal, tests/test_session.py).
 
 The 40 samples took 797.4 CPU s (user and system), or 19.9 s a sample, at tt (run
 sensefix_tt) and 776.7 s, or 19.4 s a sample, at ss_cold (run sensefix_ss_cold), against

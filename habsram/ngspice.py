@@ -30,15 +30,35 @@ class SimulationError(RuntimeError):
     """A run that failed, aborted, or left a required measure unread."""
 
 
-def run(deck, folder, name, timeout=600):
-    """Write deck to folder/name.sp, run ngspice in batch, return the log text."""
+def write_deck(deck, folder, name):
+    """folder/name.sp and the start-up file beside it; the deck's path."""
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, name + ".sp")
-    log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    return deck_path
+
+
+def check_fatal(log, words=FATAL, commands=()):
+    """SimulationError at the first line holding a fatal word, warnings and commands aside.
+
+    ngspice repeats a session's commands after its prompt, so a command is no fatal line.
+    """
+    sent = set(commands)
+    for line in log.splitlines():
+        if commands and PROMPT.sub("", line).strip() in sent:
+            continue
+        lowered = line.lower()
+        if any(word in lowered for word in words) and "warning" not in lowered:
+            raise SimulationError(f"ngspice: {line.strip()}")
+
+
+def run(deck, folder, name, timeout=600):
+    """Write deck to folder/name.sp, run ngspice in batch, return the log text."""
+    deck_path = write_deck(deck, folder, name)
+    log_path = os.path.join(folder, name + ".log")
     if os.path.exists(log_path):
         os.remove(log_path)
 
@@ -74,10 +94,7 @@ def measures(log, required):
     A log with a fatal line, a required name missing or printed twice with different
     values, or a value that is not a number raises SimulationError.
     """
-    for line in log.splitlines():
-        lowered = line.lower()
-        if any(word in lowered for word in FATAL) and "warning" not in lowered:
-            raise SimulationError(f"ngspice: {line.strip()}")
+    check_fatal(log)
 
     found = {}
     for line in log.splitlines():
@@ -110,15 +127,10 @@ class Session:
     """
 
     def __init__(self, deck, folder, name, timeout=120):
-        os.makedirs(folder, exist_ok=True)
+        write_deck(deck, folder, name)
         self.folder = folder
         self.timeout = timeout
         self.count = 0
-        deck_path = os.path.join(folder, name + ".sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
         self.transcript = open(os.path.join(folder, name + ".log"), "w")
         self.lines = queue.Queue()
         self.process = subprocess.Popen(
@@ -167,15 +179,11 @@ class Session:
             printed.append(line)
         self.transcript.flush()
         text = "".join(printed)
-        sent = set(commands)
-        for line in text.splitlines():
-            # ngspice repeats each command after its prompt; a command is no fatal line
-            if PROMPT.sub("", line).strip() in sent:
-                continue
-            lowered = line.lower()
-            if any(word in lowered for word in SESSION_FATAL) and "warning" not in lowered:
-                self.close()
-                raise SimulationError(f"ngspice: {line.strip()}")
+        try:
+            check_fatal(text, SESSION_FATAL, commands)
+        except SimulationError:
+            self.close()
+            raise
         return text
 
     def close(self):

@@ -1,8 +1,9 @@
 """Critical charge benches: python3 -m habsram.qcrit fresh|aging.
 
-Run by signoff as command benches. Each Qcrit search is one ngspice session, with the corner's
-header from $SIGNOFF_HEADER, in its own files under $SIGNOFF_DIR, and each step a run in it. The fresh bench takes the
-column from $SIGNOFF_NETLIST (extracted once drawn); the aging bench keeps the schematic cell.
+Run by signoff as command benches. Each Qcrit search is one ngspice session, with the
+corner's header from $SIGNOFF_HEADER, in its own files under $SIGNOFF_DIR, and each step a run
+in it. The fresh bench takes the column from $SIGNOFF_NETLIST (extracted once drawn); the aging
+bench keeps the schematic cell.
 Figures go to standard output as `name = number`; a failed run exits non-zero.
 """
 

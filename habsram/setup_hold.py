@@ -244,7 +244,7 @@ def plan_round(offsets, kind):
     return plan
 
 
-def test_check(plan, kind, row, word, name):
+def search_check(plan, kind, row, word, name):
     return Check(plan.next_edge(), kind, row, word, searches=[BY_NAME[name]])
 
 
@@ -276,33 +276,33 @@ def plan_setup(plan, moves):
     # setup of we falling: a read of row 0
     edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=first_read ^ 0xFFFF)
     plan.set("we", 0, edge - moves["setup_we_fall"])
-    plan.clock(test_check(plan, "read", ADDRESS_LOW, first_read, "setup_we_fall"))
+    plan.clock(search_check(plan, "read", ADDRESS_LOW, first_read, "setup_we_fall"))
 
     # setup of addr rising: 0 to 15 after an edge that sampled 0
     edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0x6969)
     plan.set_group("addr", ADDRESS_HIGH, edge - moves["setup_addr_rise"])
-    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6969, "setup_addr_rise"))
+    plan.clock(search_check(plan, "write", ADDRESS_HIGH, 0x6969, "setup_addr_rise"))
 
     # setup of cs rising: a write to row 15
     edge = plan.step(cs=0, we=1, address=ADDRESS_HIGH, din=0x9696)
     plan.set("cs", 1, edge - moves["setup_cs_rise"])
-    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x9696, "setup_cs_rise"))
+    plan.clock(search_check(plan, "write", ADDRESS_HIGH, 0x9696, "setup_cs_rise"))
 
     # setup of addr falling: 15 to 0
     edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x5A5A)
     plan.set_group("addr", ADDRESS_LOW, edge - moves["setup_addr_fall"])
-    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0x5A5A, "setup_addr_fall"))
+    plan.clock(search_check(plan, "write", ADDRESS_LOW, 0x5A5A, "setup_addr_fall"))
 
     # setup of cs falling: no access; a wrong one reads row 0
     edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0x9999)
     plan.set("cs", 0, edge - moves["setup_cs_fall"])
-    plan.clock(test_check(plan, "idle", ADDRESS_LOW, 0, "setup_cs_fall"))
+    plan.clock(search_check(plan, "idle", ADDRESS_LOW, 0, "setup_cs_fall"))
 
     # setup of we rising: a write to row 0 after an edge with we low; its low byte is the
     # level each tested din flop leaves from in the next test
     edge = plan.step(cs=1, we=0, address=ADDRESS_LOW, din=0xF0F0)
     plan.set("we", 1, edge - moves["setup_we_rise"])
-    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0xF0F0, "setup_we_rise"))
+    plan.clock(search_check(plan, "write", ADDRESS_LOW, 0xF0F0, "setup_we_rise"))
 
     plan_din(plan, moves, "setup")
 
@@ -316,22 +316,22 @@ def plan_hold(plan, moves):
     # flop needs no earlier edge, because done clears it, so this test also loads the flops.
     edge = plan.step(cs=0, we=1, address=ADDRESS_LOW, din=first_read)
     plan.set("cs", 1, edge + moves["hold_cs_rise"])
-    plan.clock(test_check(plan, "idle", ADDRESS_LOW, 0, "hold_cs_rise"))
+    plan.clock(search_check(plan, "idle", ADDRESS_LOW, 0, "hold_cs_rise"))
 
     # hold of addr falling: row 15 is written, then the address returns to 0
     edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6666)
     plan.set_group("addr", ADDRESS_LOW, edge + moves["hold_addr_fall"])
-    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6666, "hold_addr_fall"))
+    plan.clock(search_check(plan, "write", ADDRESS_HIGH, 0x6666, "hold_addr_fall"))
 
     # hold of cs falling: a write to row 15
     edge = plan.step(cs=1, we=1, address=ADDRESS_HIGH, din=0x6969)
     plan.set("cs", 0, edge + moves["hold_cs_fall"])
-    plan.clock(test_check(plan, "write", ADDRESS_HIGH, 0x6969, "hold_cs_fall"))
+    plan.clock(search_check(plan, "write", ADDRESS_HIGH, 0x6969, "hold_cs_fall"))
 
     # hold of addr rising: row 0 is written, then the address returns to 15
     edge = plan.step(cs=1, we=1, address=ADDRESS_LOW, din=0xA5A5)
     plan.set_group("addr", ADDRESS_HIGH, edge + moves["hold_addr_rise"])
-    plan.clock(test_check(plan, "write", ADDRESS_LOW, 0xA5A5, "hold_addr_rise"))
+    plan.clock(search_check(plan, "write", ADDRESS_LOW, 0xA5A5, "hold_addr_rise"))
 
     # primer: dout takes the complement of the read test's word
     plan.step(cs=1, we=0, address=PRIMER_ROW, din=din)
@@ -341,14 +341,14 @@ def plan_hold(plan, moves):
     # its din is the level each din flop leaves from in the next test
     edge = plan.step(cs=1, we=1, address=PRIMER_ROW, din=din ^ 0xFFFF)
     plan.set("we", 0, edge + moves["hold_we_fall"])
-    plan.clock(test_check(plan, "write", PRIMER_ROW, din ^ 0xFFFF, "hold_we_fall"))
+    plan.clock(search_check(plan, "write", PRIMER_ROW, din ^ 0xFFFF, "hold_we_fall"))
 
     plan_din(plan, moves, "hold")
 
     # hold of we rising: a read of the read row, then we returns high
     edge = plan.step(cs=1, we=0, address=READ_ROW, din=START_WORDS[READ_ROW] ^ 0xFFFF)
     plan.set("we", 1, edge + moves["hold_we_rise"])
-    plan.clock(test_check(plan, "read", READ_ROW, START_WORDS[READ_ROW], "hold_we_rise"))
+    plan.clock(search_check(plan, "read", READ_ROW, START_WORDS[READ_ROW], "hold_we_rise"))
 
 
 def check_end(edge):
