@@ -1,5 +1,5 @@
 * control: input registers, cycle flop and the enables of one access
-.subckt control clk cs we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 trip dummy_wl wl_enable precharge_n write_enable sense_enable data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 row_addr3 row_addr2 row_addr1 row_addr0 vdd vss
+.subckt control clk cs we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 trip dummy_wl wl_enable precharge_n write_enable sense_enable sense_enable_n data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 row_addr3 row_addr2 row_addr1 row_addr0 vdd vss
 
 * clock buffer
 xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_16
@@ -62,6 +62,9 @@ xwe_inv we_q vss vss vdd vdd we_n sky130_fd_sc_hd__inv_1
 * sense enable, reads only
 xsense_gate trip we_n vss vss vdd vdd sense_n sky130_fd_sc_hd__nand2_4
 xsense_inv sense_n vss vss vdd vdd sense_enable sky130_fd_sc_hd__clkinv_8
+* Output latch gate enable. It is taken from sense_n, so it opens as sense_enable rises and not one
+* gate after that 16-column edge, which held dout back 0.1 ns at ss_cold. buf_8 for 32 nor2_2 inputs.
+xlatch_enable sense_n vss vss vdd vdd sense_enable_n sky130_fd_sc_hd__buf_8
 
 * done
 xdone_buf trip vss vss vdd vdd done sky130_fd_sc_hd__buf_2

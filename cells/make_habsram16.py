@@ -23,7 +23,7 @@ def top():
         "",
         "* control, decoder, replica",
         f"xcontrol clk cs we addr3 addr2 addr1 addr0 {bus('din', BITS)} trip dummy_wl wl_enable"
-        f" precharge_n write_enable sense_enable {bus('data', BITS)}"
+        f" precharge_n write_enable sense_enable sense_enable_n {bus('data', BITS)}"
         " row_addr3 row_addr2 row_addr1 row_addr0 vdd vss control",
         f"xdecoder row_addr3 row_addr2 row_addr1 row_addr0 wl_enable {selects} vdd vss row_decoder",
         "xreplica wl_enable trip dummy_wl vdd vss replica_timer",
@@ -41,15 +41,15 @@ def top():
         "",
         "* output gating and latches",
         "* The sense outputs sit near vdd before sensing and follow a written bitline down to",
-        "* about |Vtp| during writes, so each side sets the latch only when sense_enable is high",
-        "* and its own sense output has fallen (set = sense_enable and not sa_outb).",
-        "xsense_invert sense_enable vss vss vdd vdd sense_enable_n sky130_fd_sc_hd__inv_4",
+        "* about |Vtp| during writes, so each side sets the latch only in a read's sensing window",
+        "* and when its own sense output has fallen (set = not sense_enable_n and not sa_outb).",
+        "* sense_enable_n comes from control; nor2_2 gives set and reset a faster rising edge.",
     ]
     for bit in range(BITS):
         lines += [
-            f"xset{bit} sense_enable_n sa_outb{bit} vss vss vdd vdd set{bit} sky130_fd_sc_hd__nor2_1",
+            f"xset{bit} sense_enable_n sa_outb{bit} vss vss vdd vdd set{bit} sky130_fd_sc_hd__nor2_2",
             f"xreset{bit} sense_enable_n sa_out{bit} vss vss vdd vdd reset{bit}"
-            " sky130_fd_sc_hd__nor2_1",
+            " sky130_fd_sc_hd__nor2_2",
             f"xlatch{bit} reset{bit} latch_n{bit} vss vss vdd vdd latch{bit} sky130_fd_sc_hd__nor2_1",
             f"xlatch_n{bit} set{bit} latch{bit} vss vss vdd vdd latch_n{bit} sky130_fd_sc_hd__nor2_1",
             f"xout{bit} latch{bit} vss vss vdd vdd dout{bit} sky130_fd_sc_hd__buf_2",

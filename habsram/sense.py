@@ -249,9 +249,8 @@ def column_lines():
     return [
         f"xcol bl blb {wordlines} precharge_n sense_enable write_enable data0 sa_out sa_outb"
         " vdd 0 column",
-        "xsense_invert sense_enable 0 0 vdd vdd sense_enable_n sky130_fd_sc_hd__inv_4",
-        "xset sense_enable_n sa_outb 0 0 vdd vdd set sky130_fd_sc_hd__nor2_1",
-        "xreset sense_enable_n sa_out 0 0 vdd vdd reset sky130_fd_sc_hd__nor2_1",
+        "xset sense_enable_n sa_outb 0 0 vdd vdd set sky130_fd_sc_hd__nor2_2",
+        "xreset sense_enable_n sa_out 0 0 vdd vdd reset sky130_fd_sc_hd__nor2_2",
         "xlatch reset latch_n 0 0 vdd vdd latch sky130_fd_sc_hd__nor2_1",
         "xlatch_n set latch 0 0 vdd vdd latch_n sky130_fd_sc_hd__nor2_1",
     ]
@@ -274,7 +273,7 @@ def slice_lines():
         "",
         "* read path",
         "xcontrol clk cs " + " ".join(["low"] * 21)
-        + f" trip dummy_wl wl_enable precharge_n write_enable sense_enable {data}"
+        + f" trip dummy_wl wl_enable precharge_n write_enable sense_enable sense_enable_n {data}"
         " row_addr3 row_addr2 row_addr1 row_addr0 vdd 0 control",
         f"xdecoder row_addr3 row_addr2 row_addr1 row_addr0 wl_enable {selects} vdd 0 row_decoder",
     ]
