@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex column-png test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -35,6 +35,14 @@ power-corners:
 # Each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m habsram.crossings --jobs 2
+
+# Model parameters from block benches, and the model's access against a whole-macro read
+model-check: layout
+	signoff sim $(CONFIG) model_check --corner $(CORNER)
+
+# March C- controller: bench against the model, reset test, and the stock OpenROAD flow
+bist:
+	signoff sim $(CONFIG) bist bist_reset bist_flow --corner tt
 
 # Magic draws the column into build/layout and fails on a DRC error
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

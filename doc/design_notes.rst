@@ -584,6 +584,62 @@ extracted column, seven simulations at once) the two benches gave the CI run's f
 0.171066 ns at tt and 0.324931 ns at ss_cold (against 0.171129 and 0.32492), and each took
 5.5 to 6.4 minutes.
 
+Model access from block decks
+-----------------------------
+
+model_check composes the read access from four decks and holds it to a short read of the
+whole macro (``signoff sim signoff/habsram16.toml model_check --corner tt``, extracted column).
+Its first run at tt composed 1.468 ns against a macro read of 1.7306 ns, 15.2% apart. Three
+causes were found by reading the macro read's internal nets at a 20 ps step bound:
+
+* The macro read ran at a 1 ns bound with the default trtol, which puts it about 6% late, as
+  "Time step of the macro benches" found for macro_function. The same deck read in 1.633 ns at
+  a 20 ps bound (172 s), 1.6775 ns at 50 ps and 1.725 ns at 100 ps, and in 1.6309 ns at a 1 ns
+  bound with trtol 1 (56 s). Every model_check deck now runs at trtol 1 and a 1 ns bound.
+* The row path deck left the clock pins of the dout load flops off clk, so its clk pin rose
+  faster than in the macro benches, whose bench loads are clocked from clk. clk to the cycle
+  flop's clock buffer came out 45 ps short (0.106 against 0.151 ns). The row deck now clocks
+  them from clk.
+* The output stage deck fed the sense outputs 0.3 ns after sense_enable, so the gates'
+  sense_enable_n had long fallen. In the macro sense_enable_n fell 0.115 ns after
+  sense_enable and 0.075 ns after the falling sense output, and held dout back by that much.
+  The output deck now gives sense_enable its macro driver and its load of 16 idle extracted
+  columns, and puts each state's falling sense output where the column deck measured it.
+
+With all three the error was 0.68% at tt. The column and output decks place an edge by a
+secant on their source's time. The placed delay moves by a few picoseconds from run to run
+at the 1 ns bound (about 5 ps at ss_cold, where four runs did not close a 5 ps band), so the
+band is 10 ps.
+
+The planted fault fault_model_figure gives control a clkinv_2 where the sense_enable driver is
+a clkinv_8. In one run of model_check at ss_cold on a patched copy of the tree (``signoff sim
+signoff/habsram16.toml model_check --corner ss_cold``), trip to sense_enable took 0.813 ns
+against the budget's 0.6 ns and the macro read 3.211 ns, and the composed access was 5.9%
+short of it (3.022 ns). The column deck drives sense_enable from its own clkinv_8, a kit cell
+that stands for control's driver, so it keeps the steep edge of the intended design and the
+slower sense decision behind the faulty driver goes unseen. A clkinv_1 there was tried first:
+trip to sense_enable took 1.434 ns, the macro read never moved dout, and the bench stopped
+before it printed any figure, so that slip could not show a budget row crossed.
+
+Output gates waiting on sense_enable_n
+--------------------------------------
+
+model_check at ss_cold gave 0.690 ns from the falling sense output to dout, over the plan's
+0.6 ns for the output stage. The gates' enable came from an inv_4 on sense_enable, which
+itself is a slow edge into 16 columns, so sense_enable_n fell 0.19 ns after sense_enable,
+about 0.1 ns after the sense amplifier had resolved. On the output deck at ss_cold (run
+output3 of model_check, changed by hand), a clkinv_8 in place of the inv_4 gave 0.718 ns,
+because it loads sense_enable more. Taking the enable from sense_n, the nand2_4 output
+that drives sense_enable's clkinv_8, through a buf_4 gave 0.557 ns, and through a buf_8 with
+nor2_2 set and reset gates 0.506 ns. Control now makes sense_enable_n with a buf_8 from sense_n,
+and the set and reset gates are nor2_2. In model_check at ss_cold the output stage then took
+0.527 ns and the whole macro read in 2.546 ns against 2.670 ns before. The gates now open
+as sense_enable rises, while a sense output may still sit on its bitline's level, which is
+1.1 V at tt (macro read at 20 ps). A side whose bitline fell could then set the latch before
+the sense amplifier resolves, always to the right value, because the side that stays high
+never falls. The first try named the new buffer xsense_gate, which control already used for
+the nand2_4, and ngspice stopped with "device already exists"; it is now xlatch_enable.
+
 CPU time of CI
 --------------
 

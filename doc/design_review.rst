@@ -186,20 +186,26 @@ table (C1, C2) that came up in the same pass.
      - A model fed by a parameter file that another bench writes would leave the March C-
        bench without it in a clean run, and a fault rerun of that bench alone would crash.
      - major
-     - To be respected when the model is built: the model takes its parameter file's path as
-       an argument, the March C- bench uses a committed file typed from the README's stated
-       figures.
-     - not built; the model and the controller are on ``signoff/pending`` (model,
-       march_controller)
+     - The model takes its parameter file's path as the plusarg ``+habsram16_params`` and
+       stops when it is missing, unreadable, short of a value or out of range. model_check
+       writes its own file in its run folder. The March C- bench reads
+       tests/cases/habsram16_params_stated.txt, typed from the README's stated access time and
+       critical charge, and the flow's SDC types the stated setup, hold and access once.
+     - tests/test_model.py (missing, short and garbled files stop the model); the bist bench
+       and its fault rerun (fault_logic) run in their own folders with no other bench's output
    * - G5
      - A model check built from segments of one reference slice adds up to that slice
        whatever the model does, and both states of the cell have the same critical charge, so
        swapped states would pass.
      - major
-     - To be respected when the model is built: the self-timed path is its own block, each
-       block is simulated in its own deck, the reference is an independent read of the whole
-       macro, and the strike task is tested with unequal per-state values.
-     - not built; on ``signoff/pending`` (model_access, fault_model_figure)
+     - model_check simulates the row path, the self-timed path (dummy wordline to trip to
+       sense_enable into 16 extracted columns), the column from a sense_enable placed at the
+       composed delay, and the output stage fed at the column's measured times, each in its own
+       deck, and compares the composed access with an independent read of the whole macro.
+       tests/test_model.py strikes cells with 10 and 20 fC per state in both assignments.
+       Project rows hold each block delay to the plan's budget at ss_cold.
+     - model_check at five corners (row model_access and the budget rows); tests/test_model.py;
+       fault_model_figure
    * - G6
      - No bench forced the cycle flop to power up set, so F3's claim that it clears itself
        through the replica path was never shown.

@@ -429,7 +429,7 @@ def bench_lines(plan):
 class Library:
     """The listed column, the other blocks from cells/ and the kit cells they use."""
 
-    def __init__(self, column_path, kit_path, cells_folder, folder):
+    def __init__(self, column_path, kit_path, cells_folder, folder, extra_lines=()):
         self.column_path = column_path
         text = netlist.read(column_path)
         defined = set(netlist.subcircuits(text))
@@ -442,7 +442,7 @@ class Library:
                 with open(os.path.join(cells_folder, f"{block}.spice")) as source:
                     blocks.append(source.read())
         used = {name.lower() for name in STANDARD_CELL.findall(
-            "\n".join(blocks + bench_lines(Plan())))}
+            "\n".join(blocks + bench_lines(Plan()) + list(extra_lines)))}
         os.makedirs(folder, exist_ok=True)
         self.path = os.path.join(folder, "macro_cells.spice")
         with open(self.path, "w") as handle:
@@ -451,7 +451,7 @@ class Library:
             handle.write("\n".join(blocks) + "\n")
 
 
-def deck(plan, header, library, max_step=MAX_STEP):
+def deck(plan, header, library, max_step=MAX_STEP, options="klu bypass=1"):
     nets = library.nets
     if plan.edges[0] - EDGE <= hold.RELEASED_BY:
         raise BenchError("the first clk edge comes before the start-up state is let go")
@@ -484,7 +484,7 @@ def deck(plan, header, library, max_step=MAX_STEP):
     lines += [
         "",
         # bypass skips devices whose terminals did not move; it takes a fifth off each run
-        ".options klu bypass=1",
+        f".options {options}",
         ".save " + " ".join(saved),
         ".control",
         f"tran 100p {stop_time(plan) * 1e9:.3f}n 0 {max_step * 1e12:.0f}p",

@@ -150,9 +150,13 @@ table in the design notes shows where the time goes.
 | `make snm CORNER=tt` | read SNM and write margin, 40 mismatch samples |
 | `make power-corners` | supply current and standby leakage at every corner, into doc/power_corners.csv |
 | `make crossings` | each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst |
+| `make model-check CORNER=tt` | the model's parameters from the block decks, and its access against a whole-macro read |
+| `make bist` | the March C- bench against the model, the reset test and the OpenROAD flow |
+| `make datasheet RUN=build/signoff/habsram16` | doc/datasheet.md and its plots from a signoff run's folder |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
-Python 3 with pytest and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with
+the packages of requirements.txt, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and
 `signoff/pending` lists every open row with its figure and reason.
 
@@ -163,7 +167,11 @@ SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and
 | cells/ | one SPICE subcircuit a block (habsram16.spice is written by make_habsram16.py) |
 | layout/ | Magic Tcl for each drawn block and the column, and the layout plot script |
 | benches/ | ngspice decks (the *_stimulus.sp files are written by habsram.stimulus) |
-| habsram/ | Python measurement code: strike pulse, ngspice runs, Qcrit bisection, offset search, setup and hold search, aging, checks |
+| habsram/ | Python measurement code: strike pulse, ngspice runs, Qcrit bisection, offset search, setup and hold search, aging, model check, command benches of the controller, datasheet generator |
+| model/ | the real-number SystemVerilog model |
+| rtl/ | the March C- self-test controller |
+| tb/ | Icarus benches of the controller and the model |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | signoff/ | the configuration, the locked limits copy, the pending list |
 | doc/ | design review table, design notes, recorded sweeps |
-| tests/ | pytest, with test circuits in tests/cases/ |
+| tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
