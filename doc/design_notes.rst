@@ -640,6 +640,17 @@ the sense amplifier resolves, always to the right value, because the side that s
 never falls. The first try named the new buffer xsense_gate, which control already used for
 the nand2_4, and ngspice stopped with "device already exists"; it is now xlatch_enable.
 
+The flow under make check
+-------------------------
+
+The controller's flow passed three times when run alone (``python3 -m habsram.flow``) and
+failed in the CI run of commit 3f3fbdc: ORFS's make stopped with "No rule to make target
+2_1_floorplan.sdc" just after its floorplan stage had written that file. The flow's make had
+inherited MAKEFLAGS from ``make check``, which runs the configurations with ``-j``, so it
+joined that job server and ran its stages side by side. flow/run.sh now clears MAKEFLAGS,
+MFLAGS and MAKELEVEL before it calls the flow, and the bench then passed under ``make -j3``
+with the same figures (setup slack 11.7685 ns, hold slack 0.1762 ns, no routing violation).
+
 CPU time of CI
 --------------
 

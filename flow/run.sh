@@ -11,7 +11,10 @@ mkdir -p "$1"
 work=$(cd "$1" && pwd)
 shift
 
-# stock flow, every result under the work folder
+# stock flow, every result under the work folder. The flow's own make must not join the job
+# server of a make that runs signoff (make check -j): its stages then raced each other, and
+# make stopped with "No rule to make target 2_1_floorplan.sdc" after writing that file.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" \
     WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES=2 "$@" finish
 
