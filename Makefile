@@ -44,6 +44,12 @@ model-check: layout
 bist:
 	signoff sim $(CONFIG) bist bist_reset bist_flow --corner tt
 
+# doc/datasheet.md and its plots from a signoff run's folder
+RUN ?= build/signoff/habsram16
+RUN_NAME ?= signoff run of the working tree
+datasheet:
+	$(PYTHON) -m habsram.datasheet $(RUN) --run "$(RUN_NAME)"
+
 # Magic draws the column into build/layout and fails on a DRC error
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -81,6 +81,33 @@ foreach case 0 1 2 3
   let lobe_pos = 500 * ((pos_a gt pos_b) * pos_a + (pos_a le pos_b) * pos_b)
   let lobe_neg = 500 * ((neg_a gt neg_b) * neg_a + (neg_a le neg_b) * neg_b)
   let case_snm[$case] = (lobe_pos lt lobe_neg) * lobe_pos + (lobe_pos ge lobe_neg) * lobe_neg
+
+* butterfly of each aged case for the datasheet, butterfly_aged1a.txt, _aged1b and _aged2a in the run's folder
+* Every fifth point of each sweep, on a scale that runs the way its sweep ran (interpolate
+* needs that), keeps the files near 8 kB. Columns: drive, outa (rising), drive, outb (falling).
+  if $case > 0
+    set case_name = aged1a
+    if $case = 2
+      set case_name = aged1b
+    end
+    if $case = 3
+      set case_name = aged2a
+    end
+    setplot new
+    let drive = 5 * sweep_step * vector(floor(supply / (5 * sweep_step) + 0.5) + 1)
+    setscale drive
+    let outa = interpolate({$rising}.v(outa))
+    set butterfly_a = $curplot
+    setplot new
+    let drive = supply - 5 * sweep_step * vector(floor(supply / (5 * sweep_step) + 0.5) + 1)
+    setscale drive
+    let outb = interpolate({$falling}.v(outb))
+    set wr_vecnames
+    set numdgt = 4
+    wrdata butterfly_{$case_name}.txt {$butterfly_a}.outa outb
+    unset wr_vecnames
+    unset numdgt
+  end
 end
 
 alter @m.xa.xpu.msky130_fd_pr__pfet_01v8[delvto] = fresh_delvto_left

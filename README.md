@@ -63,25 +63,30 @@ edge.
 Every bench that instantiates the column simulates the column as Magic extracts it from its
 layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd gates are
 simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
-whole-macro rows "met on the schematic" even though their 16 columns are extracted. The run is
-the CI run (`.ci/run` on a clean clone with an empty HOME) of commit eafe767, which took 34 min
-on 8 cores and ended SIGNOFF OPEN with only the rows and parts of the model and the March C-
-controller open. signoff/column.toml ended SIGNOFF PASS in the same run.
+whole-macro rows "met on the schematic" even though their 16 columns are extracted. The
+figures are from the CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) of commit
+3f3fbdc, which took 39 minutes. That run failed only the controller's flow rows, because the
+flow's make joined make check's job server (design notes, "The flow under make check"); the
+flow's figures are from the CI run named in the datasheet (doc/datasheet.md). signoff/column.toml
+ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | extracted column, kit gates | met |
 | function: bit errors at every corner | 0 | 0 of 512 | all five | extracted column, kit gates | met |
-| read_access: clk to dout | 5 ns | 2.817 ns | ss_cold | extracted column, kit gates | met |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00629 | snfp_cold | extracted column | met |
+| read_access: clk to dout | 5 ns | 2.695 ns | ss_cold | extracted column, kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00597 | snfp_cold | extracted column | met |
 | read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic cell | met |
 | write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic cell | met |
 | qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 17.0 fC | fnsp_hot | extracted column | met |
 | qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 166.7 uA | tt | extracted column, kit gates | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.491 uA | ff_hot | extracted column, kit gates | met |
-| model_access | 15% | | | | not built |
-| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | | | | not built |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 175.0 uA | tt | extracted column, kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.495 uA | ff_hot | extracted column, kit gates | met |
+| model_access: model against a whole-macro read | 15% | 1.38% | fnsp_hot | model, extracted column | met |
+| bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
+| bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
+| bist_setup_slack, bist_hold_slack: slow and fast Liberty, 5% derate | 0 ns | see "March C- self-test" | | routed controller | |
+| bist_route: routing violations | 0 | see "March C- self-test" | | routed controller | |
 
 The specification asks for the cell benches (read SNM, write margin) and the aged critical
 charge on the schematic cell, and for read access, the sense margin and the fresh critical
@@ -90,12 +95,12 @@ pulse in every active cycle with cs held high across the edges, no pulse on a ro
 the addressed one while the inputs move 1 ns after each edge, no pulse in the idle cycles after
 the vdd ramp, a 15.9% pull-up current drop for the 60 mV aging shift at ss_cold, an access
 device at least 3.2 times as strong as the pull-up at every corner, the cycle flop's start-up
-clear within 0.78 to 1.58 ns with no pulse after it and no bit error after it, and the setup
-and hold below.
+clear within 0.78 to 1.58 ns with no pulse after it and no bit error after it, the setup
+and hold above, and every block of the read path inside its budget at ss_cold (below).
 
 The extracted column against the schematic with its estimated wire loads, each at its worst
 corner. The schematic figures are from the CI run of commit b0f0e24, the extracted ones from
-the CI run of commit eafe767.
+the CI run of commit eafe767, before the output latches took their enable from sense_n.
 
 | Figure | Schematic | Extracted column |
 |---|---|---|
@@ -110,31 +115,113 @@ columns 21 fF against 7.2 fF, so reads are slower, the split at sense_enable is 
 each cycle charges more wire. The schematic offset came from the earlier deck-based search,
 whose ss_cold figure the present search does not reproduce on either netlist (design notes,
 "Sense offset"). The drawn storage nodes carry wiring and diffusion capacitance that the
-schematic cell lacks, which raises the critical charge.
+schematic cell lacks, which raises the critical charge. Since then the output latches are
+enabled from sense_n (design notes, "Output gates waiting on sense_enable_n"), which took
+0.12 ns off the read at ss_cold and added 8.3 uA to the supply current at tt.
 
 The access times in CI are about 5% longer than the converged figure, because the macro
-benches keep ngspice's default truncation error to fit CI's time: at tt, 1.71 ns against
-1.62 ns with a tight truncation error (design notes, "Time step of the macro benches").
+benches keep ngspice's default truncation error to fit CI's time (design notes, "Time step of
+the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
+at tt takes 1.54 ns against macro_function's 1.62 ns in the same CI run.
 
-Printed at every corner by `make power-corners` (doc/power_corners.csv), the supply current
-ranges from 142.8 to 200.0 uA (ff_hot) and the standby leakage from 0.014 to 0.49 uA, of which
-the array is 0.14 uA at ff_hot. Note that the kit's gate netlists carry no junction areas, so
-the periphery's junction leakage is missing from the standby figure.
+Printed at every corner by `make power-corners` (doc/power_corners.csv, recorded before the
+output latch change), the supply current ranges from 142.8 to 200.0 uA (ff_hot) and the
+standby leakage from 0.014 to 0.49 uA, of which the array is 0.14 uA at ff_hot. Note that the
+kit's gate netlists carry no junction areas, so the periphery's junction leakage is missing
+from the standby figure.
 
 The critical charge of the schematic cell against tau and pattern at tt is in doc/qcrit_tt.csv
 (`make qcrit`). At tt the fresh cell needs 12.7, 17.4 and 26.7 fC at tau of 3, 33 and 90 ps, and the worst
-aged ratio there is 0.923 (case 1a).
+aged ratio there is 0.923 (case 1a). doc/datasheet.md plots it at every corner.
 
 Each block's shortest bench was also run at the temperature and supply crossings beyond the
-five corners (doc/crossings.rst). Every row holds there except the aging calibration, whose
-10% drop the specification places at the slow corner and 1.62 V alone.
+five corners (doc/crossings.rst), before the model and the output latch change. Every row
+held there except the aging calibration, whose 10% drop the specification places at the slow
+corner and 1.62 V alone.
 
-The open rows and parts are listed with their reasons in `signoff/pending`, which CI prints.
-CI took 34 minutes on 8 cores in the run of commit eafe767 and 32 minutes, with the same
-figures, in the run of efc6b84, which changed a comment, against the 30 it aims at; the CPU
-table in the design notes shows where the time goes.
+The open items are listed with their reasons in `signoff/pending`, which CI prints: the
+datasheet until it is generated from a CI run, and CI's time, 39 minutes in the run of 3f3fbdc
+against the 30 it aims at; the CPU table in the design notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
+
+## Behavioural model
+
+model/habsram16.sv is a real-number SystemVerilog model with the macro's ports. It takes the
+access time and the critical charge of each stored state from a parameter file named by the
+plusarg `+habsram16_params=PATH`, one `name value` pair a line:
+
+| Parameter | Meaning |
+|---|---|
+| access_ns | clk edge of a read to dout, in ns |
+| qcrit_q1_fc | critical charge of a cell that holds 1 (q high), tau 33 ps, in fC |
+| qcrit_q0_fc | critical charge of a cell that holds 0, in fC |
+
+A missing or unreadable file, a missing, repeated or unknown name, or a value outside 0.05 to
+20 ns or 0.1 to 1000 fC stops the simulation. A write stores din at the edge, and a read puts
+the word on dout access_ns after its edge, where it stays until the next read. An edge with cs,
+we or addr unknown makes dout unknown, and every word unknown if it may have been a write. The
+task `strike(address, bit, charge_fc)` flips the bit exactly when the charge exceeds the
+critical charge of the state it holds, and prints what it did.
+
+The model_check bench makes its own parameters at each corner. Each block that sets the access
+time runs in a deck of its own, on the extracted column, with its real load:
+
+| Block | Deck | Budget | ss_cold |
+|---|---|---|---|
+| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 1.444 ns |
+| clk pin to dummy wordline | the same deck | 2.2 ns | 1.426 ns |
+| dummy wordline to trip | replica timer, control's sense gate, 16 columns reading a row | 0.2 ns | 0.178 ns |
+| trip to sense_enable | the same deck | 0.6 ns | 0.304 ns |
+| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.092 ns |
+| sense output to dout | output gates, latches and buffers, sense outputs placed at the column deck's times | 0.6 ns | 0.527 ns |
+
+The access time is the dummy wordline path plus the worse of the two states' sense and dout
+edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
+writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
+and compares the model's access with an independent read of the whole macro. In the CI run of
+3f3fbdc the model was within 0.71% (ss_cold, 2.528 against 2.546 ns) to 1.38% (fnsp_hot) of the
+macro, and the cell's critical charge was 17.44 and 17.38 fC for q = 1 and q = 0 at ss_cold.
+Project rows hold each block to its budget at ss_cold. The planted fault fault_model_figure
+gives control a clkinv_2 for the sense_enable driver, and trip to sense_enable then takes
+0.813 ns at ss_cold.
+
+## March C- self-test
+
+rtl/march_controller.sv runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
+up r0) over the 16 words, one operation a cycle, with the backgrounds 0x0000, 0xAAAA and
+0x5555, and keeps the first failure.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the macro's clock, 50 MHz |
+| reset_n | input | asynchronous reset, active low |
+| start | input | starts a test when sampled high while idle |
+| done | output | high from the end of a test until the next start |
+| fail | output | the verdict, valid with done |
+| fail_addr, fail_data | output | address and word read at the first failing read |
+| mem_cs, mem_we, mem_addr, mem_din | output | to the macro's cs, we, addr and din |
+| mem_dout | input | from the macro's dout, compared one cycle after the read's edge |
+
+Its bench (tb/march_bench.sv, `python3 -m habsram.bist bench`) runs the controller on the model
+and a behavioural March C- in the bench on a second model with the same fault, and counts where
+their verdicts, failing address or failing word differ. The model reads
+tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns access and the 17.0 fC
+critical charge. Of 28 faults (stuck-at 0 and 1, transition up and down, inversion and
+idempotent coupling between words in both address orders and between bits of one word, and
+25 fC strikes during the test), March C- finds 27. It misses an idempotent coupling between
+bits 2 and 4 of one word, because every background writes those two bits alike, and the bench
+prints it as a listed miss. The controller and the reference agree on all 29 cases. The reset
+test (tb/march_reset.sv) holds reset with every input unknown, then runs a whole test, and
+found no unknown output at any of 976 checks. The planted fault fault_logic runs the element
+down r0 w1 upward, and the bench then finds two disagreements.
+
+flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
+repairing at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners, with a 5% derate. The SDC
+(flow/constraint.sdc) types the macro's stated setup of 0.2 ns, hold of 0.5 ns and access of
+5 ns once, as the controller's constraints at the macro's pins. Run under `make -j3`, it gave a
+worst setup slack of 11.77 ns, a worst hold slack of 0.176 ns (mem_addr against the 0.5 ns
+hold, fast corner) and no routing violation.
 
 ## Use
 
@@ -152,7 +239,7 @@ table in the design notes shows where the time goes.
 | `make crossings` | each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst |
 | `make model-check CORNER=tt` | the model's parameters from the block decks, and its access against a whole-macro read |
 | `make bist` | the March C- bench against the model, the reset test and the OpenROAD flow |
-| `make datasheet RUN=build/signoff/habsram16` | doc/datasheet.md and its plots from a signoff run's folder |
+| `make datasheet RUN=FOLDER RUN_NAME=NAME` | doc/datasheet.md and its plots from the folder of a signoff run (default build/signoff/habsram16), naming the run |
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with
