@@ -608,8 +608,9 @@ causes were found by reading the macro read's internal nets at a 20 ps step boun
 
 With all three the error was 0.68% at tt. The column and output decks place an edge by a
 secant on their source's time. The placed delay moves by a few picoseconds from run to run
-at the 1 ns bound (about 5 ps at ss_cold, where four runs did not close a 5 ps band), so the
-band is 10 ps.
+at the 1 ns bound: at ss_cold a 5 ps band took four runs for both decks, and moving the
+sense_enable source by 39 and then 18 ps moved the placed delay by 27 and then 22 ps. The
+band is now 10 ps.
 
 The planted fault fault_model_figure gives control a clkinv_2 where the sense_enable driver is
 a clkinv_8. In one run of model_check at ss_cold on a patched copy of the tree (``signoff sim
@@ -655,42 +656,52 @@ CPU time of CI
 --------------
 
 Each bench was given a budget a corner before it was built, in CPU minutes of one core. The
-measured columns are the wall time of each run inside the CI run of commit eafe767
+measured columns are the wall time of each run inside the CI run of commit ef2e236
 (``.ci/run`` on a clean clone, 8 cores), read from the run folders' file times, so they include
 the slowdown of eight simulations sharing the memory. column_sense is the sum of its 40
 samples, and cell_snm and cell_write the sum of their 200 samples. The last column is the sum
-in the CI run of commit 892c368, before the changes of this section.
+in the CI run of commit eafe767, before the model, the controller and the output latch change.
 
 =====================  ======  =====  =======  ======  ========  =========  =====  =======
-Bench                  Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum    892c368
+Bench                  Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum    eafe767
 =====================  ======  =====  =======  ======  ========  =========  =====  =======
-macro_function         15      16.3   16.4     13.3    15.0      16.0       77.0   78.8
-column_sense           13.3    12.3   11.5     14.3    13.1      12.3       63.5   88.9
-setup_search           7       6.5    7.2      6.3     6.1       6.9        33.0   \-
-hold_search            7       6.9    6.9      6.0     5.6       6.3        31.6   \-
-setup_hold (both)      14      \-     \-       \-      \-        \-         \-     87.5
-macro_startup          3       2.1    2.2      2.0     2.0       2.0        10.3   10.7
-qcrit_fresh            2       1.4    1.5      1.5     1.4       1.7        7.5    7.5
-qcrit_aging            2       0.6    0.7      0.5     0.5       0.6        2.9    6.3
-cell_snm, cell_write   2       \-     \-       \-      \-        \-         5.3    about 6
-aging_calibration      0.5     \-     \-       \-      \-        \-         0.1    under 1
-macro_power            6       6.1    \-       \-      \-        \-         6.1    5.9
-macro_standby          4       \-     \-       3.9     \-        \-         3.9    3.2
-fault_missing_read     3       \-     \-       \-      \-        \-         1.8    10.9
+macro_function         15      15.5   15.5     13.1    13.4      14.9       72.4   77.0
+column_sense           13.3    \-     \-       \-      \-        \-         55.3   63.5
+setup_search           7       6.0    6.5      5.7     5.7       6.5        30.4   33.0
+hold_search            7       6.3    6.8      6.0     5.1       5.4        29.6   31.6
+model_check            3       5.0    5.2      5.0     5.1       4.9        25.2   \-
+macro_startup          3       1.9    2.0      1.6     1.7       1.9        9.1    10.3
+qcrit_fresh            2       1.4    1.4      1.5     1.4       1.5        7.2    7.5
+qcrit_aging            2       0.5    0.5      0.5     0.5       0.5        2.5    2.9
+cell_snm, cell_write   2       \-     \-       \-      \-        \-         5.1    5.3
+aging_calibration      0.5     \-     \-       \-      \-        \-         0.1    0.1
+macro_power            6       6.4    \-       \-      \-        \-         6.4    6.1
+macro_standby          4       \-     \-       4.4     \-        \-         4.4    3.9
+bist, bist_reset       0.1     <0.1   \-       \-      \-        \-         <0.1   \-
+bist_flow              4       3.3    \-       \-      \-        \-         3.3    \-
+three planted faults   8       \-     \-       \-      \-        \-         4.1    1.8
 column.toml            1       \-     \-       \-      \-        \-         <1     <1
 =====================  ======  =====  =======  ======  ========  =========  =====  =======
 
-fault_missing_read is given as the wall time of its five runs side by side (109 s).
+model_check's figures are wall times of a run that keeps up to three processes busy: its
+decks of 16 columns and its macro read one at a time, and the two Qcrit searches beside
+them. Alone at ss_cold, before the large decks were made to run one at a time, it used 4.97
+CPU-minutes in 2.0 minutes, so it misses its budget of 3 by about two thirds. bist_flow runs
+the stock flow on two cores (3.0 CPU-minutes alone). The planted faults are given as the wall
+time of the three side by side: fault_model_figure reruns model_check at ss_cold,
+fault_missing_read macro_startup at every corner, and fault_logic the controller's bench.
 
-signoff starts the benches in the order of the rows that name them, the locked rows first.
-In the run of eafe767 the five macro_function corners and column_sense's samples filled the
-first 16 to 18 minutes, and the last locked bench (qcrit_fresh) ended 20.0 minutes in.
-setup_search started 19.5 minutes in and hold_search from 20.0 minutes, with macro_startup,
-macro_power and macro_standby beside them, and the last of them ended 32.3 minutes in; the
-fault took 1.8 minutes after that. A whole-macro run slows down when seven others share the
-memory: macro_function at tt took 10.3 minutes alone (617 CPU-s, "Time step of the macro
-benches", 500 ps bound) and 16.3 minutes in CI, and in the run of d6fe150 eight whole-macro
-runs at once held 21.5 GB of the machine's 23 GB.
+signoff starts the benches in the order of the rows that name them, the locked rows first. In
+the run of ef2e236 the five macro_function corners and column_sense's samples filled the first
+15 to 16 minutes, the Qcrit benches ended 18 minutes in, and model_check, which holds the
+locked row model_access, ran from 17.6 to 23.2 minutes beside macro_power, macro_standby and
+the flow. The setup and hold searches started 21.6 to 28.3 minutes in and the last ended 33.7
+minutes in, with macro_startup beside them, and the faults took 4.1 minutes after that. A
+whole-macro run slows down when seven others share the memory: macro_function at tt took 10.3
+minutes alone (617 CPU-s, "Time step of the macro benches", 500 ps bound) and 15.5 minutes in
+CI, and in the run of d6fe150 eight whole-macro runs at once held 21.5 GB of the machine's
+23 GB. A deck of 16 columns takes 2.1 GB and the macro read 2.9 GB, which is why model_check
+runs them one at a time.
 
 The CI runs so far, each ``.ci/run`` on a clean clone with ../shared beside it and an empty
 HOME, on 8 cores:
@@ -707,14 +718,21 @@ eafe767   2050 s      setup and hold as two benches, bypass in macro_power and
                       macro_function and macro_startup
 efc6b84   1927 s      a comment in habsram/hold.py; the same figures as eafe767, the
                       last search ending 30.4 minutes in
+3f3fbdc   2357 s      model_check, the controller's benches and flow, the output latch
+                      change; the flow failed under make check's job server
+ef2e236   2270 s      the flow's make off the job server, the datasheet generator;
+                      SIGNOFF PASS on both configurations
 ========  ==========  ==============================================================
 
-So CI still misses its 30 minutes, by 2 in the last run, and ``ci_time`` stays on
-signoff/pending with that figure. What is left is the locked rows' own work, about 20
-minutes of the first phase, and the setup and hold searches: 48 edges of the whole macro at
-each corner, in three bisection rounds over brackets of 960 ps. Levers that were tried and not
-taken are in "Step bounds of the power benches". Levers not tried: per-search brackets taken
-from the thresholds' known spread, which would close each search in two rounds but fail the
-bench as soon as a design change moves a threshold by a bin, and fewer whole-macro runs at once
-against the memory slowdown, which also leaves cores idle. No row, corner, sample count,
+So CI still misses its 30 minutes, by 8 in the last run, and ``ci_time`` stays on
+signoff/pending with that figure. model_check added about 25 CPU-minutes and a 4-minute fault
+rerun at the end. What is left is the locked rows' own work, now about 23 minutes of the first
+phase, and the setup and hold searches: 48 edges of the whole macro at each corner, in three
+bisection rounds over brackets of 960 ps. Levers that were tried and not taken are in "Step
+bounds of the power benches". Levers not tried: per-search brackets taken from the
+thresholds' known spread, which would close each search in two rounds but fail the bench as
+soon as a design change moves a threshold by a bin; fewer whole-macro runs at once against the
+memory slowdown, which also leaves cores idle; and model_check's placement runs kept in one
+ngspice session with the sources altered, which would save the 11 s of subcircuit expansion
+that each of its two to four column and output runs repeats. No row, corner, sample count,
 stimulus or resolution was cut.

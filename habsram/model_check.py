@@ -44,7 +44,7 @@ READ_WORD = 0xAAAA
 OUTPUT_WORD = 0xAA55
 
 # Placed edges land within this of their targets. Placement moves by a few ps from run to
-# run at the 1 ns step bound (about 5 ps seen at ss_cold), so a tighter band would not close.
+# run at the 1 ns step bound (design notes, "Model access from block decks").
 PLACEMENT_TOLERANCE = 10e-12
 PLACEMENT_RUNS = 4
 

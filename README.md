@@ -65,10 +65,8 @@ layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd ga
 simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
 whole-macro rows "met on the schematic" even though their 16 columns are extracted. The
 figures are from the CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-3f3fbdc, which took 39 minutes. That run failed only the controller's flow rows, because the
-flow's make joined make check's job server (design notes, "The flow under make check"); the
-flow's figures are from the CI run named in the datasheet (doc/datasheet.md). signoff/column.toml
-ended SIGNOFF PASS.
+ef2e236, which took 38 minutes and ended SIGNOFF PASS on both configurations, with the three
+planted faults caught. doc/datasheet.md is generated from the same run (`make datasheet`).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -85,8 +83,9 @@ ended SIGNOFF PASS.
 | model_access: model against a whole-macro read | 15% | 1.38% | fnsp_hot | model, extracted column | met |
 | bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
-| bist_setup_slack, bist_hold_slack: slow and fast Liberty, 5% derate | 0 ns | see "March C- self-test" | | routed controller | |
-| bist_route: routing violations | 0 | see "March C- self-test" | | routed controller | |
+| bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.77 ns | slow Liberty | routed controller | met |
+| bist_hold_slack: slow and fast Liberty, 5% derate | 0 ns | 0.176 ns | fast Liberty | routed controller | met |
+| bist_route: routing violations | 0 | 0 | | routed controller | met |
 
 The specification asks for the cell benches (read SNM, write margin) and the aged critical
 charge on the schematic cell, and for read access, the sense margin and the fresh critical
@@ -139,9 +138,9 @@ five corners (doc/crossings.rst), before the model and the output latch change. 
 held there except the aging calibration, whose 10% drop the specification places at the slow
 corner and 1.62 V alone.
 
-The open items are listed with their reasons in `signoff/pending`, which CI prints: the
-datasheet until it is generated from a CI run, and CI's time, 39 minutes in the run of 3f3fbdc
-against the 30 it aims at; the CPU table in the design notes shows where the time goes.
+The one open item is CI's time, 38 minutes in the run of ef2e236 against the 30 it aims at,
+which `signoff/pending` lists with its reason and CI prints; the CPU table in the design notes
+shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
@@ -180,7 +179,7 @@ The access time is the dummy wordline path plus the worse of the two states' sen
 edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
 writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
 and compares the model's access with an independent read of the whole macro. In the CI run of
-3f3fbdc the model was within 0.71% (ss_cold, 2.528 against 2.546 ns) to 1.38% (fnsp_hot) of the
+ef2e236 the model was within 0.71% (ss_cold, 2.528 against 2.546 ns) to 1.38% (fnsp_hot) of the
 macro, and the cell's critical charge was 17.44 and 17.38 fC for q = 1 and q = 0 at ss_cold.
 Project rows hold each block to its budget at ss_cold. The planted fault fault_model_figure
 gives control a clkinv_2 for the sense_enable driver, and trip to sense_enable then takes
@@ -219,9 +218,9 @@ down r0 w1 upward, and the bench then finds two disagreements.
 flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
 repairing at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners, with a 5% derate. The SDC
 (flow/constraint.sdc) types the macro's stated setup of 0.2 ns, hold of 0.5 ns and access of
-5 ns once, as the controller's constraints at the macro's pins. Run under `make -j3`, it gave a
-worst setup slack of 11.77 ns, a worst hold slack of 0.176 ns (mem_addr against the 0.5 ns
-hold, fast corner) and no routing violation.
+5 ns once, as the controller's constraints at the macro's pins. In the CI run of ef2e236 it
+gave a worst setup slack of 11.77 ns (slow corner), a worst hold slack of 0.176 ns (mem_addr
+against the 0.5 ns hold, fast corner) and no routing violation, in 3.3 minutes.
 
 ## Use
 
