@@ -622,6 +622,27 @@ slower sense decision behind the faulty driver goes unseen. A clkinv_1 there was
 trip to sense_enable took 1.434 ns, the macro read never moved dout, and the bench stopped
 before it printed any figure, so that slip could not show a budget row crossed.
 
+Memory of model_check's decks
+-----------------------------
+
+model_check first ran its row path, self-timed path, macro read and Qcrit searches side by
+side, four processes a corner. Two corners of it beside macro_function at two corners and a
+full signoff run filled the machine's 23 GB, and the kernel stopped macro_function at ff_hot
+and the macro read at tt (ngspice exit code -9, and "no waveform table" in model_check). A
+deck of 16 extracted columns holds 2.1 GB and the macro read 2.9 GB (``ps`` during the runs),
+as much as a whole-macro bench, while a Qcrit search on one column holds 0.13 GB. The large
+decks now run one at a time and only the two Qcrit searches run beside them, so a model_check
+corner takes no more memory than any other whole-macro bench in CI.
+
+Kit cells of the block decks
+----------------------------
+
+The decks place kit cells of their own (the clkinv_8 and buf_8 that stand for control's
+sense_enable drivers, a nand3_1 and a buf_6), and took the cell definitions from the list that
+the macro's blocks use. On a copy patched for fault_model_figure, control no longer used a
+clkinv_8, and ngspice stopped with "unknown subckt" before any figure. model_check now names
+the kit cells that its decks place (BENCH_CELLS) when it gathers the cell definitions.
+
 Output gates waiting on sense_enable_n
 --------------------------------------
 
