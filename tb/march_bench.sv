@@ -21,6 +21,9 @@ module march_bench;
     localparam int INVERSION = 3;
     localparam int IDEMPOTENT = 4;
     localparam int STRIKE = 5;
+    localparam int STUCK_OPEN = 6;
+    localparam int DECODER_REMAP = 7;
+    localparam int DECODER_DOUBLE = 8;
 
     localparam int CONTROLLER = 0;
     localparam int REFERENCE = 1;
@@ -30,6 +33,18 @@ module march_bench;
     logic start = 1'b0;
 
     always #(PERIOD_NS / 2) clk = !clk;
+
+    // fault under test
+    int    fault_kind;
+    string fault_name;
+    int    victim_word;
+    int    victim_bit;
+    int    aggressor_word;
+    int    aggressor_bit;
+    logic  fault_value;
+    logic  fault_rising;
+    int    strike_after;
+    real   strike_charge;
 
     // controller and its macro
     logic        done;
@@ -57,11 +72,22 @@ module march_bench;
         .mem_dout(dut_dout)
     );
 
+    // Decoder and read faults act on the macro's pins. A read of the stuck-open word leaves cs
+    // low at the macro, so dout keeps the last word read, and the remapped address selects the
+    // victim's word in place of its own.
+    logic        dut_memory_cs;
+    logic [3:0]  dut_memory_addr;
+
+    assign dut_memory_cs = fault_kind == STUCK_OPEN && dut_we === 1'b0 && dut_addr == victim_word
+                           ? 1'b0 : dut_cs;
+    assign dut_memory_addr = fault_kind == DECODER_REMAP && dut_addr == aggressor_word
+                             ? victim_word[3:0] : dut_addr;
+
     habsram16 dut_memory (
         .clk(clk),
-        .cs(dut_cs),
+        .cs(dut_memory_cs),
         .we(dut_we),
-        .addr(dut_addr),
+        .addr(dut_memory_addr),
         .din(dut_din),
         .dout(dut_dout)
     );
@@ -73,31 +99,29 @@ module march_bench;
     logic [15:0] ref_din = 16'h0000;
     logic [15:0] ref_dout;
 
+    logic        ref_memory_cs;
+    logic [3:0]  ref_memory_addr;
+
+    assign ref_memory_cs = fault_kind == STUCK_OPEN && ref_we === 1'b0 && ref_addr == victim_word
+                           ? 1'b0 : ref_cs;
+    assign ref_memory_addr = fault_kind == DECODER_REMAP && ref_addr == aggressor_word
+                             ? victim_word[3:0] : ref_addr;
+
     habsram16 ref_memory (
         .clk(clk),
-        .cs(ref_cs),
+        .cs(ref_memory_cs),
         .we(ref_we),
-        .addr(ref_addr),
+        .addr(ref_memory_addr),
         .din(ref_din),
         .dout(ref_dout)
     );
-
-    // fault under test
-    int    fault_kind;
-    string fault_name;
-    int    victim_word;
-    int    victim_bit;
-    int    aggressor_word;
-    int    aggressor_bit;
-    logic  fault_value;
-    logic  fault_rising;
-    int    strike_after;
-    real   strike_charge;
 
     // fault state of each side
     int    operations [2];
     logic  previous_level [2];
     bit    struck [2];
+    bit    aggressor_written [2];
+    logic [15:0] written_word [2];
 
     function automatic logic [15:0] read_word(input int side, input int address);
         if (side == CONTROLLER)
@@ -142,6 +166,10 @@ module march_bench;
             end
             previous_level[side] = level;
 
+        // the aggressor's write lands in the victim's word as well
+        end else if (fault_kind == DECODER_DOUBLE && aggressor_written[side]) begin
+            write_word(side, victim_word, written_word[side]);
+
         end else if (fault_kind == STRIKE && !struck[side] && operations[side] == strike_after) begin
             if (side == CONTROLLER)
                 dut_memory.strike(victim_word, victim_bit, strike_charge);
@@ -158,6 +186,10 @@ module march_bench;
             operations[CONTROLLER]++;
         if (ref_cs === 1'b1)
             operations[REFERENCE]++;
+        aggressor_written[CONTROLLER] = dut_cs === 1'b1 && dut_we === 1'b1 && dut_addr == aggressor_word;
+        aggressor_written[REFERENCE] = ref_cs === 1'b1 && ref_we === 1'b1 && ref_addr == aggressor_word;
+        written_word[CONTROLLER] = dut_din;
+        written_word[REFERENCE] = ref_din;
         #(FAULT_DELAY_NS);
         apply_fault(CONTROLLER);
         apply_fault(REFERENCE);
@@ -306,6 +338,10 @@ module march_bench;
             write_word(CONTROLLER, address, 'x);
             write_word(REFERENCE, address, 'x);
         end
+        // dout starts each case at one word on both sides, which a stuck-open read at the
+        // test's first read then returns to both
+        dut_memory.dout = 16'h0000;
+        ref_memory.dout = 16'h0000;
         unknown_edges = 0;
         foreach (operations[side]) begin
             operations[side] = 0;
@@ -412,6 +448,26 @@ module march_bench;
         run_case();
     endtask
 
+    task automatic stuck_open_case(input int word);
+        fault_kind = STUCK_OPEN;
+        fault_name = $sformatf("stuck_open_w%0d", word);
+        victim_word = word;
+        victim_bit = 0;
+        run_case();
+    endtask
+
+    task automatic decoder_case(input int kind, input int address, input int word);
+        fault_kind = kind;
+        if (kind == DECODER_REMAP)
+            fault_name = $sformatf("decoder_a%0d_reaches_w%0d", address, word);
+        else
+            fault_name = $sformatf("decoder_a%0d_also_writes_w%0d", address, word);
+        aggressor_word = address;
+        victim_word = word;
+        victim_bit = 0;
+        run_case();
+    endtask
+
     initial begin
         #1 reset_n = 1'b0;
         repeat (3) @(negedge clk);
@@ -464,6 +520,23 @@ module march_bench;
         strike_case(13, 0, 184, 25.0);
         strike_case(3, 15, 404, 25.0);
         strike_case(15, 7, 479, 25.0);
+
+        // stuck-open read, at the first, a middle and the last word
+        stuck_open_case(0);
+        stuck_open_case(9);
+        stuck_open_case(15);
+
+        // Address decoder faults, the aggressor address below and above the victim word, and
+        // with both words of one parity or not. A remapped address leaves its own word unknown
+        // and never selected.
+        decoder_case(DECODER_REMAP, 2, 11);
+        decoder_case(DECODER_REMAP, 4, 10);
+        decoder_case(DECODER_REMAP, 13, 6);
+        decoder_case(DECODER_REMAP, 9, 1);
+        decoder_case(DECODER_DOUBLE, 1, 14);
+        decoder_case(DECODER_DOUBLE, 3, 7);
+        decoder_case(DECODER_DOUBLE, 8, 0);
+        decoder_case(DECODER_DOUBLE, 15, 11);
 
         $display("faults_found = %0d", found);
         $display("faults_missed = %0d", missed);
