@@ -1,10 +1,12 @@
 // March C- self-test controller for habsram16
 //
 // A start runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the
-// 16 words, one operation a cycle, once for each background: solid, 0xAAAA and 0x5555. Every
-// read is compared with mem_dout one cycle after the macro samples it, and the first mismatch
-// is kept in fail, fail_addr and fail_data. done rises with mem_cs low once the last read has
-// been compared, and holds until the next start.
+// 16 words, one operation a cycle, once for each background: solid, 0xAAAA and 0x5555. Odd
+// words take the complement of the background, so consecutive reads inside an element expect
+// complementary words and a read that leaves dout at the last word read is caught. Every read
+// is compared with mem_dout one cycle after the macro samples it, and the first mismatch is
+// kept in fail, fail_addr and fail_data. done rises with mem_cs low once the last read has been
+// compared, and holds until the next start.
 
 `timescale 1ns / 1ps
 
@@ -39,7 +41,9 @@ module march_controller (
     logic [3:0]  check_addr;
     logic [15:0] check_data;
 
+    logic [15:0] background_word;
     logic [15:0] pattern;
+    logic [3:0]  address;
     logic        operation_read;
     logic        operation_invert;
     logic        element_last;
@@ -50,9 +54,9 @@ module march_controller (
     // background word
     always_comb begin
         case (background)
-            2'd0:    pattern = 16'h0000;
-            2'd1:    pattern = 16'hAAAA;
-            default: pattern = 16'h5555;
+            2'd0:    background_word = 16'h0000;
+            2'd1:    background_word = 16'hAAAA;
+            default: background_word = 16'h5555;
         endcase
     end
 
@@ -95,6 +99,9 @@ module march_controller (
             default: ;
         endcase
     end
+
+    assign address = descending ? ~word : word;
+    assign pattern = address[0] ? ~background_word : background_word;
 
     assign sequence_last = element_last && word == 4'd15 && element == 3'd5 && background == 2'd2;
 
@@ -154,7 +161,7 @@ module march_controller (
         end else if (phase == RUN) begin
             mem_cs <= 1'b1;
             mem_we <= !operation_read;
-            mem_addr <= descending ? ~word : word;
+            mem_addr <= address;
             mem_din <= operation_invert ? ~pattern : pattern;
         end else begin
             mem_cs <= 1'b0;

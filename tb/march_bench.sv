@@ -231,6 +231,13 @@ module march_bench;
         end
     endtask
 
+    // odd words take the complement of the background
+    function automatic logic [15:0] pattern(input logic [15:0] background, input int address);
+        if (address % 2 == 1)
+            return ~background;
+        return background;
+    endfunction
+
     task automatic reference_march();
         logic [15:0] backgrounds [3];
         logic [15:0] background;
@@ -247,35 +254,35 @@ module march_bench;
 
             // up w0
             for (int address = 0; address < WORDS; address++)
-                reference_access(1'b1, address, background);
+                reference_access(1'b1, address, pattern(background, address));
 
             // up r0 w1
             for (int address = 0; address < WORDS; address++) begin
-                reference_access(1'b0, address, background);
-                reference_access(1'b1, address, ~background);
+                reference_access(1'b0, address, pattern(background, address));
+                reference_access(1'b1, address, ~pattern(background, address));
             end
 
             // up r1 w0
             for (int address = 0; address < WORDS; address++) begin
-                reference_access(1'b0, address, ~background);
-                reference_access(1'b1, address, background);
+                reference_access(1'b0, address, ~pattern(background, address));
+                reference_access(1'b1, address, pattern(background, address));
             end
 
             // down r0 w1
             for (int address = WORDS - 1; address >= 0; address--) begin
-                reference_access(1'b0, address, background);
-                reference_access(1'b1, address, ~background);
+                reference_access(1'b0, address, pattern(background, address));
+                reference_access(1'b1, address, ~pattern(background, address));
             end
 
             // down r1 w0
             for (int address = WORDS - 1; address >= 0; address--) begin
-                reference_access(1'b0, address, ~background);
-                reference_access(1'b1, address, background);
+                reference_access(1'b0, address, ~pattern(background, address));
+                reference_access(1'b1, address, pattern(background, address));
             end
 
             // up r0
             for (int address = 0; address < WORDS; address++)
-                reference_access(1'b0, address, background);
+                reference_access(1'b0, address, pattern(background, address));
         end
 
         @(negedge clk);
