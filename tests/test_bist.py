@@ -7,11 +7,13 @@ fault clean: reference pass, controller pass, agree
 fault stuck_at_0_w0_b0: reference fail at word 0 data 0xfffe, controller fail at word 0 data 0xfffe, agree
 fault idempotent_up_1_w8_b2_to_w1_b15: reference fail at word 1 data 0x8000, controller fail at word 1 data 0xd555, disagree
 fault idempotent_up_1_w6_b2_to_w6_b4: reference pass (listed miss), controller pass, agree
-faults_found = 2
+fault stuck_open_w9: reference fail at word 9 data 0x0000, controller fail at word 9 data 0x0000, agree
+fault decoder_a2_reaches_w11: reference fail at word 2 data 0xffff, controller fail at word 2 data 0xffff, agree
+faults_found = 4
 faults_missed = 1
 missed faults: idempotent_up_1_w6_b2_to_w6_b4
 failures = 1
-tb/march_bench.sv:464: $finish called at 540460000 (1ps)
+tb/march_bench.sv:554: $finish called at 773660000 (1ps)
 """
 
 RESET = """habsram16: access 5.0000 ns, critical charge 17.000 fC (q = 1), 17.000 fC (q = 0), from x.txt
@@ -105,3 +107,9 @@ def test_failed_run_fails(tmp_path):
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(bist.BenchError, match="nokit_simulator"):
         bist.run(["nokit_simulator"], str(tmp_path), "missing.log")
+
+
+def test_bench_missed_name_must_be_a_case():
+    log = BENCH.replace("missed faults: idempotent_up_1_w6_b2_to_w6_b4", "missed faults: stuck_open_w3")
+    with pytest.raises(bist.BenchError, match="do not match"):
+        bist.parse_bench(log)
