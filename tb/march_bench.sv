@@ -543,7 +543,7 @@ module march_bench;
         decoder_case(DECODER_DOUBLE, 1, 14);
         decoder_case(DECODER_DOUBLE, 3, 7);
         decoder_case(DECODER_DOUBLE, 8, 0);
-        decoder_case(DECODER_DOUBLE, 15, 11);
+        decoder_case(DECODER_DOUBLE, 15, 10);
 
         $display("faults_found = %0d", found);
         $display("faults_missed = %0d", missed);
