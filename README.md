@@ -188,8 +188,20 @@ gives control a clkinv_2 for the sense_enable driver, and trip to sense_enable t
 ## March C- self-test
 
 rtl/march_controller.sv runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
-up r0) over the 16 words, one operation a cycle, with the backgrounds 0x0000, 0xAAAA and
-0x5555, and keeps the first failure.
+up r0) over the 16 words, one operation a cycle, once for each of the backgrounds 0x0000,
+0xAAAA and 0x5555, and keeps the first failure. Odd words take the complement of the
+background, so the words that up w0 writes are:
+
+| Background | Even words | Odd words |
+|---|---|---|
+| 0x0000 | 0x0000 | 0xFFFF |
+| 0xAAAA | 0xAAAA | 0x5555 |
+| 0x5555 | 0x5555 | 0xAAAA |
+
+Consecutive reads inside an element then expect complementary words, which catches a read
+that does not fire and leaves dout at the last word read. With one word for every address,
+such a read returns exactly what the next read expects, and passes everywhere except at an
+element's first address.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -203,24 +215,46 @@ up r0) over the 16 words, one operation a cycle, with the backgrounds 0x0000, 0x
 | mem_dout | input | from the macro's dout, compared one cycle after the read's edge |
 
 Its bench (tb/march_bench.sv, `python3 -m habsram.bist bench`) runs the controller on the model
-and a behavioural March C- in the bench on a second model with the same fault, and counts where
-their verdicts, failing address or failing word differ. The model reads
-tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns access and the 17.0 fC
-critical charge. Of 28 faults (stuck-at 0 and 1, transition up and down, inversion and
-idempotent coupling between words in both address orders and between bits of one word, and
-25 fC strikes during the test), March C- finds 27. It misses an idempotent coupling between
-bits 2 and 4 of one word, because every background writes those two bits alike, and the bench
-prints it as a listed miss. The controller and the reference agree on all 29 cases. The reset
-test (tb/march_reset.sv) holds reset with every input unknown, then runs a whole test, and
-found no unknown output at any of 976 checks. The planted fault fault_logic runs the element
-down r0 w1 upward, and the bench then finds two disagreements.
+and a behavioural March C- in the bench, with the same backgrounds, on a second model with the
+same fault, and counts where their verdicts, failing address or failing word differ. The model
+reads tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns access and the
+17.0 fC critical charge. The bench injects 39 faults:
+
+| Fault | Cases |
+|---|---|
+| stuck-at 0 and 1 | 4 |
+| transition up and down | 4 |
+| inversion and idempotent coupling between words, both address orders | 12 |
+| idempotent and inversion coupling between bits of one word | 4 |
+| 25 fC strike during the test, one in each pass and one before the last read | 4 |
+| stuck-open read (the read's cs never reaches the macro, so dout keeps the last word read), words 0, 9 and 15 | 3 |
+| decoder: an address reads and writes another word in place of its own | 4 |
+| decoder: a write to an address also writes another word | 4 |
+
+Each decoder fault is taken with the address below and above the word, and each of those
+with both words of one parity and with words of different parity.
+
+Run on branch bist with `signoff sim signoff/habsram16.toml bist bist_reset bist_flow --corner
+tt`, on the model, March C- finds 38 of the 39 faults, and the controller and the reference
+agree on all 40 cases, the clean one included (failures = 0). The one listed miss is
+idempotent_up_1_w6_b2_to_w6_b4, an idempotent coupling between bits 2 and 4 of one word. Every
+background writes those two bits alike, and the bench prints it as a listed miss. With one word
+for every address (the controller before odd words were complemented, run with `python3 -m
+habsram.bist bench` on branch bist), the bench also missed stuck_open_w9. The reset test
+(tb/march_reset.sv) holds reset with every input unknown, then runs a whole test, and in the
+same signoff run found no unknown output at any of 976 checks over 487 cycles. The planted
+fault fault_logic runs the element down r0 w1 upward. Applied to a copy and run with `python3
+-m habsram.bist bench`, it gave six disagreements, on three couplings between words,
+stuck_open_w0 and two double writes.
 
 flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
 repairing at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners, with a 5% derate. The SDC
 (flow/constraint.sdc) types the macro's stated setup of 0.2 ns, hold of 0.5 ns and access of
-5 ns once, as the controller's constraints at the macro's pins. In the CI run of ef2e236 it
-gave a worst setup slack of 11.77 ns (slow corner), a worst hold slack of 0.176 ns (mem_addr
-against the 0.5 ns hold, fast corner) and no routing violation, in 3.3 minutes.
+5 ns once, as the controller's constraints at the macro's pins. In the same signoff run on
+branch bist, timed on the routed controller with its extracted parasitics, it gave a worst
+setup slack of 11.83 ns (mem_dout to fail_data, slow corner), a worst hold slack of 0.170 ns
+(mem_we against the 0.5 ns hold, fast corner) and no routing violation, in 2.0 minutes (153 s
+of CPU time, 2 cores).
 
 ## Use
 
