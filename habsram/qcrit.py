@@ -24,6 +24,9 @@ HIGH_FC = 8.0
 CAP_FC = 256.0
 STRIKE_START = 100 * PICO
 SETTLE = 5e-9
+# A step close to the threshold can leave the latch near its metastable point for tens of ns
+# when the pull-up is weak and cold, so an undecided run is run again this much longer.
+LONG_SETTLE = 40e-9
 
 
 class Strike:
@@ -57,12 +60,10 @@ class Strike:
             ]
         )
 
-    def commands(self, charge_fc, tau):
+    def commands(self, charge_fc, tau, settle=SETTLE):
         """One strike of charge_fc: the transient and the latch's two nodes at its end."""
-        # A strike near the threshold leaves the latch close to metastable, and at ss_cold it
-        # can take nanoseconds to settle, so the run goes on for 5 ns after the pulse. The PWL
-        # corners are breakpoints, so the pulse itself is resolved at any step bound.
-        stop = STRIKE_START + 15 * tau + SETTLE
+        # The PWL corners are breakpoints, so the pulse itself is resolved at any step bound.
+        stop = STRIKE_START + 15 * tau + settle
         step = 5 * PICO
         return [
             f"alter gstrike gain={charge_fc:.9e}",
@@ -75,9 +76,12 @@ class Strike:
         ]
 
     def flips(self, session, vdd, name, charge_fc, tau):
-        log = session.batch(self.commands(charge_fc, tau))
-        values = ngspice.measures(log, ["struck_final", "other_final"])
-        struck, other = values["struck_final"], values["other_final"]
+        for settle in (SETTLE, LONG_SETTLE):
+            log = session.batch(self.commands(charge_fc, tau, settle))
+            values = ngspice.measures(log, ["struck_final", "other_final"])
+            struck, other = values["struck_final"], values["other_final"]
+            if abs(struck - other) >= 0.5 * vdd:
+                break
         # Only a settled latch decides; anything in between is an error, never a hold.
         if abs(struck - other) < 0.5 * vdd:
             raise ngspice.SimulationError(

@@ -48,3 +48,29 @@ def test_a_flip_is_read_from_the_final_levels():
 def test_an_undecided_latch_is_an_error():
     with pytest.raises(qcrit.ngspice.SimulationError, match="undecided"):
         strike().flips(Session(1.0, 0.9), 1.8, "step", 10.0, 33 * PICO)
+
+
+class SlowSession:
+    """Undecided at the first stop, settled when the run is made longer."""
+
+    def __init__(self, late):
+        self.late = late
+        self.stops = []
+
+    def batch(self, commands):
+        self.stops.append(float(commands[1].split()[2]))
+        levels = (0.9, 1.0) if len(self.stops) == 1 else self.late
+        return f"struck_final = {levels[0]}\nother_final = {levels[1]}\n"
+
+
+def test_an_undecided_step_is_run_again_longer():
+    session = SlowSession(late=(0.0, 1.8))
+    assert strike().flips(session, 1.8, "step", 10.0, 33 * PICO)
+    assert len(session.stops) == 2
+    assert session.stops[1] - session.stops[0] == pytest.approx(
+        qcrit.LONG_SETTLE - qcrit.SETTLE)
+
+
+def test_a_latch_undecided_after_the_long_run_is_an_error():
+    with pytest.raises(qcrit.ngspice.SimulationError, match="undecided"):
+        strike().flips(SlowSession(late=(0.8, 1.0)), 1.8, "step", 10.0, 33 * PICO)
