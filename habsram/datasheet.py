@@ -32,8 +32,6 @@ NETLISTS = {
     "macro_power": WHOLE_MACRO,
     "macro_standby": WHOLE_MACRO,
     "macro_startup": WHOLE_MACRO,
-    "setup_search": WHOLE_MACRO,
-    "hold_search": WHOLE_MACRO,
     "column_sense": ("extracted column", {"configured", "extracted"}),
     "qcrit_fresh": ("extracted column", {"configured", "extracted"}),
     "cell_snm": ("schematic cell", {"configured", "schematic"}),
@@ -69,8 +67,8 @@ QUANTITIES = {
     "bist_setup_slack": "March C- controller after the flow, worst setup slack",
     "bist_hold_slack": "March C- controller after the flow, worst hold slack",
     "bist_route": "March C- controller after the flow, routing violations",
-    "setup_time": "worst setup of cs, we, addr and din at the pins",
-    "hold_time": "worst hold of cs, we, addr and din at the pins",
+    "setup_time": "bit errors with every input valid only inside the stated window",
+    "hold_time": "wrong-row and deselected wordline pulses under the stated window",
     "aging_shift_covers_drop": "pull-up saturation current drop for the 60 mV aging shift",
     "access_over_pull_up": "access device over pull-up saturation current",
     "wordline_once_per_edge": "most wordline pulses in a cycle, cs held high",
@@ -484,6 +482,40 @@ def plot_qcrit(qcrit, corners, path):
     plt.close(figure)
 
 
+# reference lines of the ratio plot: value, label, colour
+RATIO_LINES = [
+    (0.85, "specification, 0.85", "tab:red"),
+    (0.93, "reference paper, within 7%", "tab:purple"),
+    (0.95, "cell target, 0.95", "tab:orange"),
+]
+
+
+def plot_ratio(qcrit, corners, path):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(8, 5))
+    taus = [3, 33, 90]
+    for corner in corners:
+        figures = qcrit[corner]
+        worst = [min(figures[f"ratio_aged{case}_tau{tau}"] for case in AGED_CASES)
+                 for tau in TAUS]
+        axis.plot(taus, worst, marker="o", markersize=4, linewidth=1.2,
+                  label=f"{corner}, worst {figures['aged_ratio']:.3f}")
+    for value, label, color in RATIO_LINES:
+        axis.axhline(value, color=color, linestyle="--", linewidth=1.0, label=label)
+    axis.set_xscale("log")
+    axis.set_xticks(taus)
+    axis.set_xticklabels([str(tau) for tau in taus])
+    axis.minorticks_off()
+    axis.set_ylim(0.8, 1.02)
+    axis.set_xlabel("tau (ps)")
+    axis.set_ylabel("aged / fresh critical charge, worst case")
+    axis.set_title("Aged-to-fresh critical charge of the schematic cell (qcrit_aging)")
+    axis.legend(loc="upper left", bbox_to_anchor=(1.03, 1.0), frameon=False)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
 def plot_butterfly(curves, cell, path):
     corner, sample, worst_case, figures = cell
     plt = pyplot()
@@ -596,21 +628,22 @@ def write_document(context):
     add("## Timing")
     add("")
     add(
-        "Setup and hold are the worst over the four input groups and both data edges, searched "
-        f"on the whole macro to {context['resolution']:g} ns. An input counts as captured only "
-        "when the access is correct: the right word written, the right dout, and no other "
-        "wordline above 10% of vdd. A negative setup means that the input may still arrive "
-        "just after the edge. Read access is the latest dout move after the clk edge over "
-        "every read of macro_function."
+        "In macro_function every input holds the level that an edge samples only from 0.2 ns "
+        "before to 0.5 ns after that edge, and sits at the opposite level for the rest of the "
+        "cycle. Deselected cycles put a write on the pins outside the window, which a later "
+        "read would show if cs were captured late, and solid words are written and read beside "
+        "the checkerboards. The window columns count the bit errors and the wordline pulses on "
+        "a wrong row or in a deselected cycle under that stimulus. Read access is the latest "
+        "dout move after the clk edge over every read of macro_function."
     )
     add("")
     timing = []
     for corner in corners:
         name = corner["name"]
-        timing.append([name, *corner_text(corner), f"{context['setup'][name]:.3f}",
-                       f"{context['hold'][name]:.3f}", f"{context['access'][name]:.3f}"])
-    add(table(["Corner", "Process", "Supply", "Temperature", "Setup (ns)", "Hold (ns)",
-               "Read access (ns)"], timing))
+        timing.append([name, *corner_text(corner), f"{context['setup'][name]:g}",
+                       f"{context['hold'][name]:g}", f"{context['access'][name]:.3f}"])
+    add(table(["Corner", "Process", "Supply", "Temperature", "Window bit errors",
+               "Window wrong-row pulses", "Read access (ns)"], timing))
     add("")
     add(
         "The macro benches keep ngspice's default truncation error, which makes the access "
@@ -703,6 +736,15 @@ def write_document(context):
     add("")
     add("![Critical charge against tau and pattern](qcrit_aging.png)")
     add("")
+    add(
+        "The ratio plot gives the worst of the three aged cases at each tau and corner, with "
+        "the specification's 0.85, the cell's own target of 0.95, and 0.93, the \"within 7%\" "
+        "of fresh that Impact of NBTI Aging on the Single-Event Upset of SRAM Cells (Section "
+        "III) reports for a 10% drain-current drop."
+    )
+    add("")
+    add("![Worst aged-to-fresh ratio against tau](qcrit_ratio.png)")
+    add("")
 
     corner, sample, case, figures = context["cell"]
     add("## Read stability")
@@ -748,12 +790,6 @@ def build(run, run_name, out=DOC, config=CONFIG, pending=PENDING):
         if f"{qcrit[name]['aged_ratio']:.6g}" != f"{ratio:.6g}":
             raise DatasheetError(f"qcrit_aging at {name}: the log's aged_ratio is not values.csv's")
 
-    resolution = set()
-    for bench in ("setup_search", "hold_search"):
-        for name in names:
-            path = os.path.join(run, "spec", bench, name, "command.log")
-            resolution.add(read_figures(path, ["resolution_ns"])["resolution_ns"])
-
     cell = worst_cell(snm_samples(run, names), names)
     folder = os.path.join(run, "spec", "cell_snm", f"{cell[0]}_sample_{cell[1]}")
     curves = {case: read_butterfly(os.path.join(folder, f"butterfly_aged{case}.txt"))
@@ -769,7 +805,6 @@ def build(run, run_name, out=DOC, config=CONFIG, pending=PENDING):
         setup=by_corner(values, "setup_time", names),
         hold=by_corner(values, "hold_time", names),
         access=access,
-        resolution=max(resolution),
         qcrit=qcrit,
         aged_ratio=min(figures["aged_ratio"] for figures in qcrit.values()),
         drop=by_corner(values, "aging_shift_covers_drop", ["ss_cold"])["ss_cold"],
@@ -780,6 +815,7 @@ def build(run, run_name, out=DOC, config=CONFIG, pending=PENDING):
 
     os.makedirs(out, exist_ok=True)
     plot_qcrit(qcrit, names, os.path.join(out, "qcrit_aging.png"))
+    plot_ratio(qcrit, names, os.path.join(out, "qcrit_ratio.png"))
     plot_butterfly(curves, cell, os.path.join(out, "read_butterfly.png"))
     plot_access(access, names, access_row["max"], os.path.join(out, "read_access.png"))
     with open(os.path.join(out, "datasheet.md"), "w") as handle:

@@ -1,7 +1,8 @@
 """model_check: the model's parameters from block benches, and its access against the macro.
 
-python3 -m habsram.model_check, the command bench with cell = "column". Each block that sets the
-access time runs in a deck of its own under its real load, the critical charge of each state
+python3 -m habsram.model_check, the command bench with cell = "column". The row path, the
+self-timed path and the column with the output stage behind it each run in a deck of their own
+under their real load, the critical charge of each state
 comes from the Qcrit search on the listed column, and a short read of the whole macro is the
 reference that the model's access time is held to.
 """
@@ -40,8 +41,6 @@ BENCH_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc
 # the column's read row: the farthest cell from the sense amplifier, as in qcrit_fresh
 READ_ROW = 15
 READ_WORD = 0xAAAA
-# the output stage's word, half its bits rising and half falling
-OUTPUT_WORD = 0xAA55
 
 # Placed edges land within this of their targets. Placement moves by a few ps from run to
 # run at the 1 ns step bound (design notes, "Model access from block decks").
@@ -335,97 +334,31 @@ def column_deck(header, library, macro_path, sense_source):
 
 
 def column_figures(table, vdd):
-    """Wordline and sense_enable times, and sense_enable to the falling sense output by state.
+    """Wordline and sense_enable times, sense_enable to the falling sense output by state, and
+    the falling sense output to dout by dout edge.
 
-    A stored 1 pulls blb, so sa_outb falls; a stored 0 pulls bl and sa_out. Every dout must
-    end at the row's word, or the read itself failed.
+    A stored 1 pulls blb, so sa_outb falls and dout rises; a stored 0 pulls bl and sa_out, and
+    dout falls. The output stage runs in this deck behind the real sense outputs, with the
+    macro's sense_enable_n driver and the dout loads. Every dout must end at the row's word,
+    or the read itself failed.
     """
     wordline = crossing(table, "wl_read", vdd, 1, WORDLINE_EDGE - 0.5e-9)
     sense = crossing(table, "sense_enable", vdd, 1, wordline - 0.5e-9)
     delays = {"q1": [], "q0": []}
+    outputs = {"rise": [], "fall": []}
     for bit in range(BITS):
         stored = (READ_WORD >> bit) & 1
         falling = f"sa_outb{bit}" if stored else f"sa_out{bit}"
-        delays["q1" if stored else "q0"].append(crossing(table, falling, vdd, -1, sense) - sense)
+        start = crossing(table, falling, vdd, -1, sense)
+        end = crossing(table, f"dout{bit}", vdd, 1 if stored else -1, start)
+        delays["q1" if stored else "q0"].append(start - sense)
+        outputs["rise" if stored else "fall"].append(end - start)
     end = table["time"][-1] - 0.1e-9
     word = sum(1 << bit for bit in range(BITS) if level_at(table, f"dout{bit}", end, vdd))
     if word != READ_WORD:
         raise CheckError(f"column: dout ends at {word:#06x}, the row holds {READ_WORD:#06x}")
-    return wordline, sense, {state: max(values) / NANO for state, values in delays.items()}
-
-
-# output stage: sense outputs to dout
-
-OUTPUT_SENSE_EDGE = 2e-9
-OUTPUT_STOP = 5e-9
-
-
-def output_deck(header, library, macro_path, sources):
-    """The output stage, each sense output falling from a kit buffer at sources[state].
-
-    sense_enable has its macro driver and load: clkinv_8 into 16 idle columns, whose own
-    sense outputs go to nets of their own, and the output stage.
-    """
-    body = driven("sense_input", 1, [(OUTPUT_SENSE_EDGE, 0)])
-    body += sense_drivers()
-    body += [
-        "vprecharge_n precharge_n 0 0",
-        "vwrite_enable write_enable 0 0",
-        *[f"vdata{bit} data{bit} 0 0" for bit in range(BITS)],
-        *columns({}, "idle_sa_out"),
-    ]
-    for bit in range(BITS):
-        level = (OUTPUT_WORD >> bit) & 1
-        falling = f"sa_outb{bit}" if level else f"sa_out{bit}"
-        steady = f"sa_out{bit}" if level else f"sa_outb{bit}"
-        body += driven(falling, 1, [(sources[f"q{level}"], 0)])
-        body += driven(steady, 1, [])
-    body += output_stage(macro_path) + dout_loads()
-    levels = cell_levels(library.nets, array_words(READ_WORD))
-    levels.update(latch_levels(OUTPUT_WORD ^ 0xFFFF))
-    saved = ["sense_enable"] + [f"sa_out{bit}" for bit in range(BITS)]
-    saved += [f"sa_outb{bit}" for bit in range(BITS)] + [f"dout{bit}" for bit in range(BITS)]
-    return deck("model_check output stage", header, library, body, levels, saved, OUTPUT_STOP)
-
-
-def output_figures(table, vdd):
-    """sense_enable to each state's sense output, and sense output to dout by dout edge."""
-    sense = crossing(table, "sense_enable", vdd, 1, OUTPUT_SENSE_EDGE - 0.5e-9)
-    offsets = {"q1": [], "q0": []}
-    delays = {"rise": [], "fall": []}
-    for bit in range(BITS):
-        level = (OUTPUT_WORD >> bit) & 1
-        falling = f"sa_outb{bit}" if level else f"sa_out{bit}"
-        start = crossing(table, falling, vdd, -1, OUTPUT_SENSE_EDGE - 0.5e-9)
-        end = crossing(table, f"dout{bit}", vdd, 1 if level else -1, start)
-        offsets[f"q{level}"].append(start - sense)
-        delays["rise" if level else "fall"].append(end - start)
-    return offsets, {edge: max(values) / NANO for edge, values in delays.items()}
-
-
-def place_outputs(header, library, macro_path, folder, vdd, targets):
-    """Output stage figures with each state's sense outputs targets[state] after sense_enable.
-
-    The sense outputs fall where the column deck put them, so the gate that waits on
-    sense_enable_n sees both of its inputs as in a read.
-    """
-    sources = {state: OUTPUT_SENSE_EDGE + target for state, target in targets.items()}
-    tried = {state: [] for state in targets}
-    for attempt in range(PLACEMENT_RUNS):
-        table = simulate(output_deck(header, library, macro_path, sources), folder,
-                         f"output{attempt}")
-        offsets, delays = output_figures(table, vdd)
-        spread = max(max(values) - min(values) for values in offsets.values())
-        if spread > PLACEMENT_TOLERANCE:
-            raise CheckError(f"output stage: sense outputs of one state {spread / PICO:.1f} ps apart")
-        placed = {state: sum(values) / len(values) for state, values in offsets.items()}
-        if all(abs(placed[state] - targets[state]) <= PLACEMENT_TOLERANCE for state in targets):
-            return delays
-        for state in targets:
-            tried[state].append((sources[state], placed[state]))
-            sources[state] = next_source(tried[state], targets[state])
-    raise CheckError("output stage: sense outputs not placed within "
-                     f"{PLACEMENT_TOLERANCE / PICO:.0f} ps of the column deck's")
+    return (wordline, sense, {state: max(values) / NANO for state, values in delays.items()},
+            {edge: max(values) / NANO for edge, values in outputs.items()})
 
 
 # whole macro: one read with every dout bit moving
@@ -559,10 +492,10 @@ def place_sense(header, library, macro_path, folder, vdd, target):
     for attempt in range(PLACEMENT_RUNS):
         table = simulate(column_deck(header, library, macro_path, source), folder,
                          f"column{attempt}")
-        wordline, sense, delays = column_figures(table, vdd)
+        wordline, sense, delays, outputs = column_figures(table, vdd)
         placed = sense - wordline
         if abs(placed - target) <= PLACEMENT_TOLERANCE:
-            return placed, delays
+            return placed, delays, outputs
         tried.append((source, placed))
         source = next_source(tried, target)
     raise CheckError(f"column: sense_enable {placed / NANO:.4f} ns after the wordline, "
@@ -602,9 +535,7 @@ def run(header, column_path, folder, vdd, corner, jobs=JOBS):
                                        "timer"), vdd)
         target = (row["clk_to_dummy_wordline_ns"] + timer["wordline_to_trip_ns"]
                   + timer["trip_to_sense_enable_ns"] - row["clk_to_wordline_ns"]) * NANO
-        placed, sense = place_sense(header, library, macro_path, folder, vdd, target)
-        edges = place_outputs(header, library, macro_path, folder, vdd,
-                              {state: delay * NANO for state, delay in sense.items()})
+        placed, sense, edges = place_sense(header, library, macro_path, folder, vdd, target)
         macro = macro_access(header, library, folder, vdd)
         qcrit_figures = {state: future.result() for state, future in qcrit_runs.items()}
 
