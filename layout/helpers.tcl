@@ -96,8 +96,9 @@ proc tap {kind x y} {
 }
 
 # A kit transistor, drawn once into a cell of its own by the kit's generator and placed with
-# its channel centred on x y. The generator draws the gate contact on the top or bottom, or none.
-proc device {kind w l x y {gate none}} {
+# its channel centred on x y and turned by orient. The generator draws the gate contact on the top
+# or bottom, or none.
+proc device {kind w l x y {gate none} {orient 0}} {
     global current_cell device_centre
     set name [string map {. p} "${kind}_w${w}_l${l}_$gate"]
     if {![info exists device_centre($name)]} {
@@ -119,7 +120,7 @@ proc device {kind w l x y {gate none}} {
         load $current_cell
     }
     box values 0 0 0 0
-    getcell $name child {*}$device_centre($name) parent ${x}um ${y}um
+    getcell $name $orient child {*}$device_centre($name) parent ${x}um ${y}um
 }
 
 # Place a drawn block with its origin at x y
