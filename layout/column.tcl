@@ -10,9 +10,9 @@ start_cell column
 # cells in rows that share rails, xcell0 next to the precharge
 for {set row 0} {$row < 16} {incr row} {
     if {$row % 2 == 0} {
-        place bitcell 0 [expr {4.5 * $row}]
+        place bitcell 0 [expr {$cell_height * $row}]
     } else {
-        place bitcell 0 [expr {4.5 * ($row + 1)}] v
+        place bitcell 0 [expr {$cell_height * ($row + 1)}] v
     }
 }
 
@@ -21,13 +21,13 @@ place write_driver 0 -2.9
 place sense_amp 0 -10.6
 
 # ports in the schematic's order
-port_label bl m2 -2.12 36
-port_label blb m2 2.12 36
+port_label bl m2 -2.12 [expr {8 * $cell_height}]
+port_label blb m2 2.12 [expr {8 * $cell_height}]
 for {set row 0} {$row < 16} {incr row} {
     if {$row % 2 == 0} {
-        port_label wl$row m1 -1.5 [expr {4.5 * $row + 0.5}]
+        port_label wl$row m1 -1.5 [expr {$cell_height * $row + $wordline_y}]
     } else {
-        port_label wl$row m1 -1.5 [expr {4.5 * ($row + 1) - 0.5}]
+        port_label wl$row m1 -1.5 [expr {$cell_height * ($row + 1) - $wordline_y}]
     }
 }
 port_label precharge_n m1 -1.0 -0.78
@@ -36,7 +36,7 @@ port_label write_enable m1 0 -7.375
 port_label data m1 -0.78 -9.185
 port_label sa_out m2 -0.48 -13.6
 port_label sa_outb m2 0.48 -13.6
-port_label vdd m1 -1.0 4.5
+port_label vdd m1 -1.0 $cell_height
 port_label vss m1 -1.0 0
 
 finish_cell column
