@@ -15,10 +15,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=320)
-    parser.add_argument("--height", type=int, default=2130)
+    parser.add_argument("--width", type=int, default=300)
+    parser.add_argument("--height", type=int, default=1889)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
-                        default=[-2.7, -22.0, 2.7, 14.0])
+                        default=[-2.7, -22.0, 2.7, 12.0])
     args = parser.parse_args()
 
     view = lay.LayoutView()
