@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex wire-loads column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -63,6 +63,11 @@ column-lvs: layout
 
 column-pex: layout
 	signoff extract signoff/column.toml column
+
+# Wire of the drawn column's bitlines and wordlines, which the replica timer and column_sense's
+# other columns carry as their loads
+wire-loads: column-pex
+	$(PYTHON) -m habsram.wire_loads build/extracted/column.spice
 
 column-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_column.py build/layout/column.gds doc/column_layout.png

@@ -7,7 +7,6 @@ xgate wl_enable vdd vdd vss vss vdd vdd dummy_select_n sky130_fd_sc_hd__nand3_1
 xdriver dummy_select_n dummy_wl vdd vss wordline_driver
 
 * replica cells pulling the replica bitline, each holding a zero
-* Six cells bring trip about 0.14 ns after the wordline at ss_cold, inside the 0.2 ns budget.
 xpull0 replica_bl dummy_wl vdd pull0 vdd vss bitcell_half
 xpull1 replica_bl dummy_wl vdd pull1 vdd vss bitcell_half
 xpull2 replica_bl dummy_wl vdd pull2 vdd vss bitcell_half
@@ -67,10 +66,11 @@ xtrip_p trip replica_bl vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=
 * minimum, it only returns trip low after the replica bitline is restored
 xtrip_n trip replica_bl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire as on the drawn column's bitline (15.1 fF on bl, extracted at tt)
-cwire replica_bl vss 15f
-* wire as on a drawn row's wordline (1.31 fF a column, extracted at tt), 16 columns
-cwire_dummy dummy_wl vss 21f
-* estimated periphery diffusion of a real column not modelled here (write driver, sense input)
+* wire as on the drawn column's bitline (14.5 fF on bl, make wire-loads at tt)
+cwire replica_bl vss 14.5f
+* wire as on a drawn row's wordline (1.40 fF a column, make wire-loads at tt), 16 columns
+cwire_dummy dummy_wl vss 22.4f
+* junctions of a real column's periphery on bl that the replica lacks (equaliser, write
+* driver, sense isolation: about 1.6 um^2 and 13 um of drain), estimated
 cperiphery replica_bl vss 3f
 .ends replica_timer
