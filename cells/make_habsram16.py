@@ -44,6 +44,8 @@ def top():
         "* about |Vtp| during writes, so each side sets the latch only in a read's sensing window",
         "* and when its own sense output has fallen (set = not sense_enable_n and not sa_outb).",
         "* sense_enable_n comes from control; nor2_2 gives set and reset a faster rising edge.",
+        "* dout is driven from latch_n, so a rising dout waits on one nor2_1 of the latch, not",
+        "* two: from latch through a buf_2 it took 0.545 ns from the sense output at ss_cold.",
     ]
     for bit in range(BITS):
         lines += [
@@ -52,7 +54,7 @@ def top():
             " sky130_fd_sc_hd__nor2_2",
             f"xlatch{bit} reset{bit} latch_n{bit} vss vss vdd vdd latch{bit} sky130_fd_sc_hd__nor2_1",
             f"xlatch_n{bit} set{bit} latch{bit} vss vss vdd vdd latch_n{bit} sky130_fd_sc_hd__nor2_1",
-            f"xout{bit} latch{bit} vss vss vdd vdd dout{bit} sky130_fd_sc_hd__buf_2",
+            f"xout{bit} latch_n{bit} vss vss vdd vdd dout{bit} sky130_fd_sc_hd__inv_2",
         ]
     lines += [".ends habsram16", ""]
     return "\n".join(lines)

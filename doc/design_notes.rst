@@ -216,6 +216,11 @@ still tracks a real read. On the extracted column macro_function reads in 2.807 
 (``signoff sim signoff/habsram16.toml macro_function --corner ss_cold``), against 2.67 ns on
 the schematic with the estimates in the CI run of b0f0e24.
 
+The redrawn cell (4.8 x 3.85 um, "Aged ratio of the first cell" below) made the column
+shorter, and ``make wire-loads`` now gives 14.5 fF on bl, 14.9 fF on blb and 1.40 fF of
+wordline a column at tt. The replica bitline carries 14.5 fF, the dummy wordline 22.4 fF, and
+column_sense's other columns 19.0 and 19.4 fF with their access drains and 21.0 fF of row.
+
 Device bypass in macro_function
 -------------------------------
 
@@ -672,6 +677,73 @@ inherited MAKEFLAGS from ``make check``, which runs the configurations with ``-j
 joined that job server and ran its stages side by side. flow/run.sh now clears MAKEFLAGS,
 MFLAGS and MAKELEVEL before it calls the flow, and the bench then passed under ``make -j3``
 with the same figures (setup slack 11.7685 ns, hold slack 0.1762 ns, no routing violation).
+
+Aged ratio of the first cell
+----------------------------
+
+The first cell (pull-up 1.0/0.25, no storage capacitor) met the specification's 0.85 but kept
+only 0.904 of its critical charge when aged at ss_cold, worst in case 1a at tau 90 ps. A strike
+flips the cell when it takes the struck node past the other inverter's trip point, so the
+critical charge is the node's stored charge plus what the pull-up restores while the pulse
+lasts. Aging weakens only the second part, and at tau 90 ps with a strong pull-up it was about
+half of the 20.9 fC. The cell now stores more charge and restores less of it: each storage
+node carries an nfet_01v8 of 1.0/1.6 whose gate is the node and whose source, drain and body are
+on vss (Cox, about 13 fF, while the node is high, which is the node a strike pulls down), and
+the pull-up is 0.42/0.5.
+
+The trials ran qcrit_aging and aging_calibration (``signoff sim signoff/habsram16.toml
+qcrit_aging aging_calibration --corner X``) on copies of the tree with the schematic cell
+changed. The fresh charge is the q = 1 state at tau 33 ps, and the ratio is the worst of the
+three cases and three tau values, every time case 1a at tau 90 ps.
+
+============  ==========  =========  =====================================  ===========
+Pull-up       Capacitor   Corner     Worst ratio                            Fresh, 33 ps
+============  ==========  =========  =====================================  ===========
+1.0/0.25      none        ss_cold    0.904                                  14.5 fC
+0.42/0.5      2.0/0.6     tt         0.959                                  26.0 fC
+0.42/0.5      2.0/0.6     ss_cold    0.955                                  21.9 fC
+0.42/0.5      2.0/0.8     ss_cold    0.957                                  25.7 fC
+0.42/0.35     2.0/0.8     ss_cold    0.956                                  25.7 fC
+0.42/0.6      2.0/0.6     ss_cold    0.955                                  22.1 fC
+0.42/0.5      1.0/1.2     all five   0.954 (ss_cold) to 0.966 (ff_hot)      21.4 fC
+0.42/0.5      1.0/1.6     all five   0.958 (snfp_cold) to 0.968 (ff_hot)    25.3 fC
+============  ==========  =========  =====================================  ===========
+
+Once the capacitor is about 1.2 um^2 the ratio moves little with either size, so the
+1.6 um^2 capacitor was taken for the margin it leaves above the 0.95 that the project row
+aged_ratio_robust asks for. With 40 samples at each corner (``signoff sim
+signoff/habsram16.toml cell_snm cell_write --corner X --samples 40``) the schematic cell gave a
+read SNM of 152.6 mV at fnsp_hot (206.7 mV before) and a write margin of 588.3 mV at snfp_cold
+(472.8 mV before), both more than twice their limits. The weaker pull-up costs read SNM, and
+the write margin gains from it. The capacitors fit under the access devices, so the cell is
+4.8 x 3.85 um against 4.8 x 4.5 um before, and its width still matches the periphery.
+
+Output stage timed behind the real sense outputs
+------------------------------------------------
+
+model_check timed the output stage in a deck of its own, with each sense output falling from a
+kit buffer where the column deck had measured it. That deck held 16 idle columns for
+sense_enable's load and cost two runs of about 22 s a corner. The column deck already carries
+the output stage and the dout loads behind the real sense outputs, so the output stage is now
+timed there and its own deck is gone. The real sense outputs fall more slowly than a buffered
+edge, and the stage took 0.545 ns from the falling sense output to a rising dout at ss_cold on
+the redrawn column (``signoff sim signoff/habsram16.toml model_check --corner ss_cold``),
+against 0.527 ns in the old deck, which left 9% of the 0.6 ns budget where the plan keeps 10%.
+A rising dout went through both nor2_1 of the latch and the two stages of a buf_2. dout is now
+driven from latch_n through an inv_2, so a rising dout waits on one latch gate and a falling
+one on two. On a copy of the tree with that change the same run gave 0.322 ns rising and
+0.511 ns falling, and the macro read in 2.520 ns against 2.549 ns.
+
+Critical charge search undecided with the weak pull-up
+-------------------------------------------------------
+
+The first qcrit_aging run of the new cell stopped at ss_cold on a step 0.3% above the
+threshold at tau 3 ps: 10 ns after the strike both nodes were still at 0.53 and 0.69 V. A
+probe of the same deck showed both nodes pulled to 0.26 V by the strike and then rising
+together on the weak pull-ups, 7 mV apart after 8 ns and resolved only after 14 ns, because
+the cold nfets barely conduct below 0.6 V. Such a step is run again with 40 ns after the
+pulse, and a latch still undecided then is an error as before. Steps that settle within 5 ns,
+which are nearly all of them, cost what they did.
 
 CPU time of CI
 --------------

@@ -12,6 +12,11 @@ and read waveforms), together with the plans for the model and the March C- cont
 reading gave G1 to G6 in the second table, with two repairs of the CI script and the corner
 table (C1, C2) that came up in the same pass.
 
+The close of the specification was read a third time, with held-out checks (random words
+through the pins with every input valid only inside the stated window, the March controller
+against textbook faults, and the kit's own SRAM cell in the same strike and search). That
+gave H1 to H4 in the third table, which came with the aging-robust cell.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -230,3 +235,53 @@ table (C1, C2) that came up in the same pass.
      - kit.py reads the corners from signoff/habsram16.limits.toml.
      - tests/test_kit.py
 
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - CI used 306 CPU-minutes of user time and 12 of system time on 8 cores, so on a 2-core
+       machine it would run past CI's 120 minutes and nothing would land.
+     - blocking
+     - The setup and hold searches left CI for a make target (``make setup-hold``) whose
+       figures are recorded in doc/, and the stated window is checked inside macro_function's
+       own stimulus. model_check times the output stage in its column deck, behind the real
+       sense outputs, in place of a deck of its own. The design notes keep a CPU budget for
+       each bench and the measured figures beside it.
+     - /usr/bin/time around .ci/run on a clean clone, in the design notes' CPU table
+   * - H2
+     - A window stimulus in which every cycle is active only ever captures cs high, so a late
+       hold on a deselected edge would launch a write that no read sees.
+     - major
+     - macro_function holds every input at the opposite level outside 0.2 ns before to 0.5 ns
+       after its edge, has deselected cycles whose out-of-window inputs form a write to a word
+       that a later read checks, and writes and reads 0x0000 and 0xFFFF beside the
+       checkerboards. The rows setup_time and hold_time hold its bit errors and its wrong-row
+       and deselected wordline pulses.
+     - macro_function at five corners (rows setup_time, hold_time, function);
+       tests/test_function.py
+   * - H3
+     - The replica timer carried loads from the first extraction (15 fF of bitline, 21 fF of
+       dummy wordline) and a stale comment, so a resized cell would leave the replica off the
+       real read.
+     - major
+     - The loads come from the redrawn column through ``make wire-loads`` (14.5 fF on the
+       replica bitline, 22.4 fF on the dummy wordline), as do column_sense's other columns.
+       Six pulling cells still keep wordline to trip within the budget at ss_cold.
+     - model_check's budget rows at ss_cold; column_sense's split at the real sense_enable;
+       tests/test_wire_loads.py
+   * - H4
+     - With one background word for every address, consecutive reads of an element expect the
+       same word, so a read that leaves dout at the last word passes March C- except at an
+       element's first address.
+     - major
+     - Odd words take the complement of the background, so consecutive reads differ. The
+       bench adds stuck-open reads and the classic address decoder faults (an address that
+       writes and reads another word, an address that also writes a second word).
+     - bist (row bist_bench), with the listed miss printed; fault_logic
