@@ -89,9 +89,17 @@ check: layout
 	cat signoff/pending; \
 	exit $$status
 
+# A whole-macro run holds about 3.2 GiB, so the macro's configuration runs no more benches at
+# once than the memory takes. Ten whole-macro runs at once filled a 23 GiB machine and the
+# kernel stopped three of them. The column's configuration is small and takes two cores.
+MACRO_RUN_GIB := 3.6
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // $(MACRO_RUN_GIB)))))")
+JOBS_habsram16 = $(SIGNOFF_JOBS)
+JOBS_column = 2
+
 $(SIGNOFF_RUNS): signoff-%:
-	@echo "== started signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	@echo "== started signoff run signoff/$*.toml on $(or $(JOBS_$*),1) cores"
+	@signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml > build/signoff-$*.log 2>&1; \
 	status=$$?; \
 	echo "== signoff run signoff/$*.toml ended: $$(tail -n 1 build/signoff-$*.log) (exit $$status)"; \
 	exit $$status

@@ -745,6 +745,16 @@ the cold nfets barely conduct below 0.6 V. Such a step is run again with 40 ns a
 pulse, and a latch still undecided then is an error as before. Steps that settle within 5 ns,
 which are nearly all of them, cost what they did.
 
+Memory of the macro benches with the capacitor cell
+---------------------------------------------------
+
+The 512 storage capacitors raised a whole-macro run from 2.9 to 3.2 GiB (``ps`` during
+macro_function at ss_cold). Seven macro_startup runs at tt started beside that run and two
+setup and hold searches filled the machine's 23 GiB, and the kernel stopped three of the runs
+(ngspice exit code -9, "Out of memory" in the kernel log). signoff starts as many benches as it
+has cores, so ``make check`` now gives the macro's configuration one core for each 3.6 GiB of
+memory (6 on this machine) and the column's configuration two.
+
 CPU time of CI
 --------------
 
