@@ -1,7 +1,10 @@
-habsram16 macro function, 66 cycles at 50 MHz (checkerboard write and read)
-* Inputs reach the pins through sky130_fd_sc_hd__buf_2 and move 1 ns after each rising
-* clk edge, the stated hold time. vdd ramps from 0 and two cycles idle with cs low
-* before the test, so the cycle flop must clear itself from power-up.
+habsram16 macro function, 76 cycles at 50 MHz (checkerboard and solid words, stated input window)
+* Inputs reach the pins through sky130_fd_sc_hd__buf_2. Each one holds the level that an
+* edge samples only from 0.2 ns before to 0.5 ns after that edge at the sources, and the
+* opposite level everywhere else, so an input captured outside the stated window shows as a
+* bit error or a wrong wordline. vdd ramps from 0 and two cycles idle with cs low before the
+* test, so the cycle flop must clear itself from power-up. Two deselected cycles would write
+* if cs were captured outside the window.
 .include ../cells/bitcell_half.spice
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
@@ -64,7 +67,7 @@ cload15 dout15 0 10f
 * steps at every edge. At tt access_ns was 1.7123 ns against 1.705 ns with a tenth of the
 * bound (design notes, time step of the macro benches). The table is written at the
 * simulator's own time points.
-tran 100p 1382n 0 2n
+tran 100p 1542n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

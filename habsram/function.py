@@ -85,7 +85,11 @@ def clock_edges(table, vdd, count):
 
 
 def check_function(table, vdd, cycles):
-    """bit_errors, access and wordline pulse counts of the function sequence."""
+    """bit_errors, access and wordline pulse counts of the function sequence.
+
+    Idle cycles are the start-up cycles after the vdd ramp. A deselected cycle must leave
+    dout alone like a write, and any wordline pulse in it counts as a wrong row.
+    """
     time = table["time"]
     half = vdd / 2
     edges = clock_edges(table, vdd, len(cycles))
@@ -107,6 +111,8 @@ def check_function(table, vdd, cycles):
     pulses = []
     wrong_row_pulses = 0
     idle_pulses = 0
+    deselect_pulses = 0
+    previous_word = None
     for index, cycle in enumerate(cycles):
         start, stop = edges[index], ends[index]
 
@@ -115,27 +121,35 @@ def check_function(table, vdd, cycles):
         if cycle.kind == "idle":
             idle_pulses += sum(rising)
             continue
-        pulses.append(sum(rising))
-        wrong_row_pulses += sum(count for row, count in enumerate(rising) if row != cycle.address)
+        if cycle.kind == "deselect":
+            deselect_pulses += sum(rising)
+        else:
+            pulses.append(sum(rising))
+            wrong_row_pulses += sum(
+                count for row, count in enumerate(rising) if row != cycle.address)
 
         for bit in range(sequence.BITS):
             moves = within(dout_moves[bit], start, stop)
-            if cycle.kind == "write":
+            if cycle.kind != "read":
                 bit_errors += 1 if moves else 0
                 continue
 
             expected = (cycle.data >> bit) & 1
             settled = value_at(time, dout[bit], stop - SAMPLE_BEFORE_END) > half
             # The read that sets dout starts from an unknown power-up state, so only its
-            # value counts; every later read must move each bit exactly once.
+            # value counts. A later read must move exactly the bits that differ from the word
+            # read before it, each once, and leave the others alone.
             if index == first_read:
                 bit_errors += 0 if settled == expected else 1
                 continue
             bits_checked += 1
-            if settled != expected or len(moves) != 1:
+            changes = ((cycle.data ^ previous_word) >> bit) & 1
+            if settled != expected or len(moves) != changes:
                 bit_errors += 1
             if moves:
                 access.append(moves[-1][0] - start)
+        if cycle.kind == "read":
+            previous_word = cycle.data
 
     if not access:
         raise CheckError("no dout edge was found in any read")
@@ -147,6 +161,9 @@ def check_function(table, vdd, cycles):
         "wordline_pulses_max": max(pulses),
         "wrong_row_pulses": wrong_row_pulses,
         "idle_wordline_pulses": idle_pulses,
+        # every cycle of the stimulus holds its inputs only inside the stated window
+        "window_bit_errors": bit_errors,
+        "window_wrong_row_pulses": wrong_row_pulses + deselect_pulses,
     }
 
 

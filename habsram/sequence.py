@@ -6,15 +6,23 @@ PERIOD = 20e-9
 FIRST_EDGE = 20e-9
 IDLE_CYCLES = 2
 
-# Inputs move this long after each rising clk edge at the pins: the stated hold time.
-HOLD = 1.0e-9
+# The power and standby benches move their inputs this long after each rising clk edge
+INPUT_DELAY = 1.0e-9
+
+# macro_function holds each input at the level that an edge samples only inside the stated
+# window around that edge, and at the opposite level everywhere else
+WINDOW_SETUP = 0.2e-9
+WINDOW_HOLD = 0.5e-9
 
 CHECKERBOARD = (0xAAAA, 0x5555)
 
 
 class Cycle:
+    """One clk edge. An idle or deselected cycle has cs low, and its address and data name the
+    write that its inputs form outside the window, with cs and we high there."""
+
     def __init__(self, kind, address=0, data=0):
-        if kind not in ("idle", "write", "read"):
+        if kind not in ("idle", "deselect", "write", "read"):
             raise ValueError(kind)
         self.kind = kind
         self.address = address
@@ -29,13 +37,14 @@ def checkerboard(address, inverse=False):
 
 
 def function_sequence():
-    """Idle, a write and read that set dout, then checkerboard writes and reads.
+    """Idle, a write and read that set dout, checkerboard writes and reads, then solid words.
 
     dout holds 0x5555 before the first checkerboard read of word 0 (0xAAAA), the first pass
     reads 0 to 15, the second pass writes the inverse and reads 15 to 0, so every read moves
-    all 16 bits.
+    all 16 bits. The tail writes 0x0000 and 0xFFFF between two deselected cycles that would
+    write if cs were captured outside the window, and reads the four words they touch.
     """
-    cycles = [Cycle("idle") for _ in range(IDLE_CYCLES)]
+    cycles = [Cycle("idle", 0, 0xAAAA) for _ in range(IDLE_CYCLES)]
     cycles += [Cycle("write", 0, 0x5555), Cycle("read", 0, 0x5555)]
 
     memory = {}
@@ -48,6 +57,18 @@ def function_sequence():
         memory[address] = checkerboard(address, inverse=True)
         cycles.append(Cycle("write", address, memory[address]))
     cycles += [Cycle("read", address, memory[address]) for address in reversed(range(WORDS))]
+
+    # solid words, each read next to a word that differs from it in at least 8 bits
+    cycles += [
+        Cycle("deselect", 6, memory[6] ^ 0xFFFF),
+        Cycle("write", 4, 0x0000),
+        Cycle("write", 11, 0xFFFF),
+        Cycle("deselect", 9, memory[9] ^ 0xFFFF),
+        Cycle("read", 4, 0x0000),
+        Cycle("read", 11, 0xFFFF),
+        Cycle("read", 6, memory[6]),
+        Cycle("read", 9, memory[9]),
+    ]
     return cycles
 
 

@@ -1,17 +1,21 @@
 import pytest
 
-from habsram import function, sequence
+from habsram import function, sequence, stimulus
 
 VDD = 1.8
 STEP = 50e-12
 
 
-def synthetic(cycles, access=3e-9, wrong=None, missing=None, write_glitch=None):
-    """A waveform table of an ideal macro: dout moves access after each read's edge.
+def synthetic(cycles, access=3e-9, slow=None, wrong=None, missing=None, write_glitch=None,
+              stray_write=None, extra_pulse=None):
+    """A waveform table of an ideal macro that stores what it is given.
 
-    wrong=(cycle, bit) reads that bit inverted, missing=cycle leaves dout unmoved in that
-    read, write_glitch=(cycle, bit) pulses a dout bit during that write.
+    slow={cycle: access} sets that read's access, wrong=(cycle, bit) reads that bit inverted,
+    missing=cycle leaves dout unmoved in that read, write_glitch=(cycle, bit) pulses a dout
+    bit in that cycle, stray_write=cycle makes that idle or deselected cycle write the word its
+    inputs form outside the window, extra_pulse=(cycle, row) adds a wordline pulse there.
     """
+    slow = slow or {}
     stop = sequence.edge_time(len(cycles)) + 1e-9
     count = int(stop / STEP) + 1
     time = [index * STEP for index in range(count)]
@@ -19,20 +23,29 @@ def synthetic(cycles, access=3e-9, wrong=None, missing=None, write_glitch=None):
     clk = [VDD if (t - sequence.FIRST_EDGE) % sequence.PERIOD < sequence.PERIOD / 2
            and sequence.FIRST_EDGE <= t < last else 0.0 for t in time]
 
-    # dout level after each cycle, as set by reads only
+    memory = {}
     level = [0] * sequence.BITS
     events = {bit: [] for bit in range(sequence.BITS)}
+    pulses = []
     for index, cycle in enumerate(cycles):
         edge = sequence.edge_time(index)
+        if cycle.kind == "write" or index == stray_write:
+            memory[cycle.address] = cycle.data
+            pulses.append((index, cycle.address))
+        if cycle.kind == "read":
+            pulses.append((index, cycle.address))
+        if extra_pulse and extra_pulse[0] == index:
+            pulses.append(extra_pulse)
         if cycle.kind == "read" and index != missing:
+            word = memory.get(cycle.address, 0)
             for bit in range(sequence.BITS):
-                new = (cycle.data >> bit) & 1
+                new = (word >> bit) & 1
                 if wrong == (index, bit):
                     new ^= 1
                 if new != level[bit]:
-                    events[bit].append((edge + access, new))
+                    events[bit].append((edge + slow.get(index, access), new))
                     level[bit] = new
-        if cycle.kind == "write" and write_glitch and write_glitch[0] == index:
+        if write_glitch and write_glitch[0] == index:
             bit = write_glitch[1]
             events[bit] += [(edge + 2e-9, 1 - level[bit]), (edge + 4e-9, level[bit])]
 
@@ -44,14 +57,16 @@ def synthetic(cycles, access=3e-9, wrong=None, missing=None, write_glitch=None):
                 current = pending.pop(0)[1]
             values.append(current * VDD)
         table[f"v(dout{bit})"] = values
-    for row in range(sequence.WORDS):
-        values = []
-        for t in time:
-            index = int((t - sequence.FIRST_EDGE) // sequence.PERIOD)
-            inside = 0 <= index < len(cycles) and 1.5e-9 <= (
-                t - sequence.edge_time(index)) < 4e-9
-            selected = inside and cycles[index].kind != "idle" and cycles[index].address == row
-            values.append(VDD if selected else 0.0)
+
+    # wordline pulses from 1.5 to 4 ns after their edge, a later pulse of a cycle after the first
+    rows = {row: [0.0] * count for row in range(sequence.WORDS)}
+    for number, (index, row) in enumerate(pulses):
+        repeat = sum(1 for other in pulses[:number] if other[0] == index)
+        start = sequence.edge_time(index) + 1.5e-9 + 3e-9 * repeat
+        for sample, t in enumerate(time):
+            if start <= t < start + 2.5e-9:
+                rows[row][sample] = VDD
+    for row, values in rows.items():
         table[f"v(xdut.wl{row})"] = values
     return table
 
@@ -61,30 +76,115 @@ def cycles():
     return sequence.function_sequence()
 
 
+def index_of(cycles, kind, address, after=0):
+    return next(index for index, cycle in enumerate(cycles)
+                if index >= after and cycle.kind == kind and cycle.address == address)
+
+
 def test_sequence_shape(cycles):
     kinds = [cycle.kind for cycle in cycles]
-    assert kinds.count("idle") == 2 and len(cycles) == 68
+    assert len(cycles) == 76
+    assert kinds[:2] == ["idle", "idle"] and kinds.count("idle") == 2
+    assert kinds.count("deselect") == 2
     reads = [cycle for cycle in cycles if cycle.kind == "read"][1:]
-    assert len(reads) * sequence.BITS == 512
-    # every checkerboard read moves all 16 bits
+    assert len(reads) * sequence.BITS == 576
+
+    # the checkerboard reads move all 16 bits, every later read at least 8
     previous = 0x5555
-    for read in reads:
-        assert read.data ^ previous == 0xFFFF
+    for number, read in enumerate(reads):
+        moved = bin(read.data ^ previous).count("1")
+        assert moved == 16 if number < 32 else moved >= 8
         previous = read.data
+    assert {read.data for read in reads[32:]} >= {0x0000, 0xFFFF}
+
+
+def test_reads_expect_what_was_written(cycles):
+    memory = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            assert memory[cycle.address] == cycle.data, index
+
+
+def test_deselected_writes_are_read_back(cycles):
+    # a stray write of a deselected cycle must change its word in every bit before a read
+    # checks it
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "deselect":
+            continue
+        held = next(other.data for other in reversed(cycles[:index])
+                    if other.kind == "write" and other.address == cycle.address)
+        assert cycle.data ^ held == 0xFFFF
+        later = [other for other in cycles[index + 1:] if other.address == cycle.address
+                 and other.kind in ("write", "read")]
+        assert later[0].kind == "read" and later[0].data == held
+
+
+def level_at(changes, at):
+    """A pin's level at a time, taking a change as done once its edge has ended."""
+    level = changes[0][1]
+    for time, new in changes[1:]:
+        if time + stimulus.EDGE <= at:
+            level = new
+    return level
+
+
+def test_window_stimulus(cycles):
+    changes = stimulus.window_changes(cycles)
+    setup, hold = sequence.WINDOW_SETUP, sequence.WINDOW_HOLD
+    margin = stimulus.EDGE / 2 + 1e-12
+    for index, cycle in enumerate(cycles):
+        edge = sequence.edge_time(index)
+        sampled = stimulus.window_levels(cycle)
+        following = stimulus.window_levels(cycles[index + 1]) if index + 1 < len(cycles) else None
+        for name, pin in changes.items():
+            # inside the window at the sampled level, outside at the opposite one
+            assert level_at(pin, edge - setup + margin) == sampled[name]
+            assert level_at(pin, edge + hold - margin) == sampled[name]
+            assert level_at(pin, edge - setup - margin) == 1 - sampled[name]
+            assert level_at(pin, edge + hold + margin) == 1 - sampled[name]
+            assert level_at(pin, edge + sequence.PERIOD / 2 - margin) == 1 - sampled[name]
+            if following:
+                assert level_at(pin, edge + sequence.PERIOD / 2 + margin) == 1 - following[name]
+
+        # outside the window, idle and deselected cycles form their write
+        if cycle.kind in ("idle", "deselect"):
+            outside = {name: 1 - value for name, value in sampled.items()}
+            assert outside["cs"] == outside["we"] == 1 and sampled["cs"] == 0
+            assert sum(outside[f"addr{bit}"] << bit for bit in range(4)) == cycle.address
+            assert sum(outside[f"din{bit}"] << bit for bit in range(16)) == cycle.data
+
+
+def test_window_stimulus_leaves_other_benches(tmp_path):
+    out = tmp_path / "power.sp"
+    assert stimulus.main(["power", str(out)]) == 0
+    assert "valid only" not in out.read_text()
 
 
 def test_clean_macro(cycles):
     figures = function.check_function(synthetic(cycles), VDD, cycles)
-    assert figures["bit_errors"] == 0
-    assert figures["bits_checked"] == 512
+    assert figures["bit_errors"] == figures["window_bit_errors"] == 0
+    assert figures["bits_checked"] == 576
     assert figures["access_ns"] == pytest.approx(3.0, abs=0.06)
     assert figures["wordline_pulses_min"] == figures["wordline_pulses_max"] == 1
-    assert figures["wrong_row_pulses"] == 0
+    assert figures["wrong_row_pulses"] == figures["window_wrong_row_pulses"] == 0
+    assert figures["idle_wordline_pulses"] == 0
 
 
-def test_slow_read_sets_access(cycles):
-    figures = function.check_function(synthetic(cycles, access=6e-9), VDD, cycles)
-    assert figures["access_ns"] == pytest.approx(6.0, abs=0.06)
+def test_worst_access_in_either_order(cycles):
+    early, late = 30, index_of(cycles, "read", 11, after=68)
+    for first, second in ((4e-9, 6e-9), (6e-9, 4e-9)):
+        table = synthetic(cycles, slow={early: first, late: second})
+        assert function.check_function(table, VDD, cycles)["access_ns"] == pytest.approx(
+            6.0, abs=0.06)
+
+
+def test_worst_pulse_count_in_either_order(cycles):
+    for cycle in (10, 70):
+        table = synthetic(cycles, extra_pulse=(cycle, cycles[cycle].address))
+        figures = function.check_function(table, VDD, cycles)
+        assert figures["wordline_pulses_max"] == 2 and figures["wordline_pulses_min"] == 1
 
 
 def test_wrong_bit_counts(cycles):
@@ -98,9 +198,55 @@ def test_missing_read_counts_every_bit(cycles):
     assert figures["bit_errors"] >= 16
 
 
+def test_missing_read_of_a_solid_word_counts(cycles):
+    # 0x0000 after 0x5555 moves 8 bits, and the next read of 0xFFFF then moves only 8
+    zero = index_of(cycles, "read", 4, after=68)
+    assert cycles[zero].data == 0x0000
+    figures = function.check_function(synthetic(cycles, missing=zero), VDD, cycles)
+    assert figures["bit_errors"] == 16
+
+    last = len(cycles) - 1
+    figures = function.check_function(synthetic(cycles, missing=last), VDD, cycles)
+    assert figures["bit_errors"] == 16
+
+
+def test_extra_move_at_a_solid_word_counts(cycles):
+    # a bit that already holds its level must not move in the read
+    zero = index_of(cycles, "read", 4, after=68)
+    table = synthetic(cycles, write_glitch=(zero, 1))
+    assert function.check_function(table, VDD, cycles)["bit_errors"] == 1
+
+
+def test_deselected_write_shows_at_the_later_read(cycles):
+    for target in (6, 9):
+        deselect = index_of(cycles, "deselect", target)
+        figures = function.check_function(synthetic(cycles, stray_write=deselect), VDD, cycles)
+        assert figures["bit_errors"] >= 16
+        assert figures["window_bit_errors"] == figures["bit_errors"]
+        assert figures["window_wrong_row_pulses"] == 1
+        assert figures["wrong_row_pulses"] == 0 and figures["idle_wordline_pulses"] == 0
+
+
+def test_idle_pulse_is_not_a_window_pulse(cycles):
+    figures = function.check_function(synthetic(cycles, stray_write=0), VDD, cycles)
+    assert figures["idle_wordline_pulses"] == 1
+    assert figures["window_wrong_row_pulses"] == 0 and figures["bit_errors"] == 0
+
+
+def test_wrong_row_counts_in_both_figures(cycles):
+    figures = function.check_function(synthetic(cycles, extra_pulse=(40, 3)), VDD, cycles)
+    assert figures["wrong_row_pulses"] == figures["window_wrong_row_pulses"] == 1
+
+
 def test_dout_moving_during_write_counts(cycles):
     write = next(index for index, cycle in enumerate(cycles) if cycle.kind == "write" and index > 5)
     figures = function.check_function(synthetic(cycles, write_glitch=(write, 7)), VDD, cycles)
+    assert figures["bit_errors"] == 1
+
+
+def test_dout_moving_in_a_deselected_cycle_counts(cycles):
+    deselect = index_of(cycles, "deselect", 6)
+    figures = function.check_function(synthetic(cycles, write_glitch=(deselect, 2)), VDD, cycles)
     assert figures["bit_errors"] == 1
 
 
@@ -111,9 +257,20 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     garbled.write_text("time v(clk)\n0 0\n1e-9 1.8 7\n")
     with pytest.raises(function.CheckError):
         function.read_table(str(garbled))
+    unparsed = tmp_path / "unparsed.dat"
+    unparsed.write_text("time v(clk)\n0 0\n1e-9 high\n")
+    with pytest.raises(function.CheckError):
+        function.read_table(str(unparsed))
 
 
 def test_short_table_fails(cycles):
     table = synthetic(cycles[:10])
+    with pytest.raises(function.CheckError):
+        function.check_function(table, VDD, cycles)
+
+
+def test_missing_wordline_column_fails(cycles):
+    table = synthetic(cycles)
+    del table["v(xdut.wl9)"]
     with pytest.raises(function.CheckError):
         function.check_function(table, VDD, cycles)
