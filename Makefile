@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners crossings layout column-lvs column-pex column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners setup-hold crossings layout column-lvs column-pex column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -31,6 +31,19 @@ power-corners:
 	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
 		--out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
+
+# Setup and hold searches on the whole macro, sweeps/setup_hold.toml. They take about 75
+# CPU-minutes over the five corners, so they stay out of CI; macro_function holds the stated
+# window there. Each search holds a whole macro in memory, so two run at once. The figures
+# are recorded even when a row fails.
+SETUP_HOLD_CORNERS ?= $(ALL_CORNERS)
+SETUP_HOLD_JOBS ?= 2
+setup-hold: layout
+	@status=0; \
+	signoff sim sweeps/setup_hold.toml setup_search hold_search --corner $(SETUP_HOLD_CORNERS) \
+		-j $(SETUP_HOLD_JOBS) --out build/signoff/setup_hold || status=1; \
+	cp build/signoff/setup_hold/spec/values.csv doc/setup_hold.csv || status=1; \
+	exit $$status
 
 # Each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst
 crossings: layout
