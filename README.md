@@ -50,13 +50,27 @@ cycles with cs low before its test, and no wordline pulse occurs in those cycles
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 cs, we, addr and din must be stable from 0.2 ns before to 0.5 ns after the rising clk edge at
-the pins. setup_search and hold_search find each input group's setup and hold for either data
-edge on the whole macro, and an input counts as captured only when the access is correct: the
-right word written, the right dout, and no other wordline above 10% of vdd. Their worst figures
-over the five corners are a setup of -0.019 ns (ff_hot, so an input may still arrive just after
-the edge) and a hold of 0.325 ns (ss_cold), found to 0.12 ns, on the extracted column in the CI
-run of commit eafe767 (rows setup_time and hold_time). The function benches move their inputs 1 ns after the
-edge.
+the pins. CI checks this window in macro_function at every corner. Each input of its stimulus
+holds the level that an edge samples only from 0.2 ns before to 0.5 ns after that edge, timed
+at the sources of the bench's sky130_fd_sc_hd__buf_2 drivers, and sits at the opposite level
+everywhere else. All inputs move together at the window's ends and at the falling clk edge.
+Besides the checkerboards, the test writes and reads the solid words 0x0000 and 0xFFFF, and
+two deselected cycles hold cs and we high outside the window, so that a cs captured late or
+early would write a word that a later read checks. An input captured outside the window shows
+as a bit error (row setup_time) or as a wordline pulse on a row other than the addressed one or
+in a deselected cycle (row hold_time). macro_power and macro_standby move their inputs 1 ns
+after each edge.
+
+The setup and hold searches (benches setup_search and hold_search, `make setup-hold`) find each
+input group's setup and hold for either data edge on the whole macro. An input counts as
+captured only when the access is correct: the right word written, the right dout, and no other
+wordline above 10% of vdd. The searches take about 75 CPU-minutes over the five corners, so
+they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration. Their
+last figures over the five corners come from the CI run of commit eafe767, on the extracted
+column of the earlier cell: a worst setup of -0.019 ns (ff_hot, so an input may still arrive
+just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns. doc/setup_hold.csv
+holds a run of the target at tt alone on commit 84a37ae, on the extracted column of the present
+cell: a setup of -0.024 ns and a hold of 0.171 ns.
 
 ## Results
 
@@ -226,7 +240,7 @@ against the 0.5 ns hold, fast corner) and no routing violation, in 3.3 minutes.
 
 | Command | What it does |
 |---|---|
-| `make macro` | the whole macro at the typical corner, 66 cycles, with its figures |
+| `make macro` | the whole macro at the typical corner, 76 cycles with every input valid only in the stated window, with its figures |
 | `make check` | draws the column, then the unit tests and `signoff run` on every configuration in signoff/, side by side |
 | `make layout` | draws the column with Magic into build/layout and fails on a DRC error |
 | `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
@@ -235,6 +249,7 @@ against the 0.5 ns hold, fast corner) and no routing violation, in 3.3 minutes.
 | `make qcrit CORNER=tt` | the critical charge against tau, pattern and aged case, kept in doc/ |
 | `make snm CORNER=tt` | read SNM and write margin, 40 mismatch samples |
 | `make power-corners` | supply current and standby leakage at every corner, into doc/power_corners.csv |
+| `make setup-hold` | the setup and hold searches on the whole macro at every corner (`SETUP_HOLD_CORNERS=tt` for one), into doc/setup_hold.csv |
 | `make crossings` | each block's shortest bench at the temperature and supply crossings, into doc/crossings.rst |
 | `make model-check CORNER=tt` | the model's parameters from the block decks, and its access against a whole-macro read |
 | `make bist` | the March C- bench against the model, the reset test and the OpenROAD flow |
