@@ -122,7 +122,8 @@ def test_trial_devices_cover_the_column_and_its_gating(tmp_path):
     assert len(devices) == len(set(devices))
     assert "m.xcol.xcell0.xleft.xpg.msky130_fd_pr__nfet_01v8" in devices
     assert "m.xcol.xsense.xsense_out.msky130_fd_pr__nfet_01v8" in devices
-    assert sum(device.startswith("m.xcol.") for device in devices) == 16 * 6 + 3 + 7 + 11
+    # eight devices a cell: two inverters, two access devices and two storage capacitors
+    assert sum(device.startswith("m.xcol.") for device in devices) == 16 * 8 + 3 + 7 + 11
     assert any(device.startswith("m.xlatch_n.") for device in devices)
 
 
