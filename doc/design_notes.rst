@@ -734,6 +734,42 @@ driven from latch_n through an inv_2, so a rising dout waits on one latch gate a
 one on two. On a copy of the tree with that change the same run gave 0.322 ns rising and
 0.511 ns falling, and the macro read in 2.520 ns against 2.549 ns.
 
+Writing the capacitor cell within the self-timed pulse
+------------------------------------------------------
+
+The storage capacitors and the weak pull-up slow the side of a write that must rise. In
+macro_startup's write of 0xAAAA over 0x5555 at row 10 (one run a corner of ``signoff sim
+signoff/habsram16.toml macro_startup`` on a copy of the tree whose deck also saved and measured
+column 0's cell, extracted column), times after wl10 reaches vdd/2 were:
+
+=========  ================  =================  ==============
+Corner     q falls to vdd/2  qb rises to vdd/2  wordline pulse
+=========  ================  =================  ==============
+tt         0.184 ns          0.383 ns           0.735 ns
+ss_cold    0.318 ns          0.922 ns           1.055 ns
+ff_hot     0.174 ns          0.294 ns           0.595 ns
+fnsp_hot   0.260 ns          0.556 ns           0.872 ns
+snfp_cold  0.192 ns          0.513 ns           0.837 ns
+=========  ================  =================  ==============
+
+The write driver pulls the low side past the other inverter's trip point within a third of
+the pulse at every corner, which decides the write. The high side comes up through the access
+device only to about vdd minus an nfet threshold, which is close to vdd/2 at ss_cold, and the
+0.42/0.5 pull-up brings it the rest of the way, so at ss_cold it crosses vdd/2 0.13 ns before
+the wordline falls and settles after it. Both the low side and the pull-down it turns on hold
+the new state from then, and every later read of the word in macro_function and macro_startup
+returned it.
+
+Pitch of the drawn core
+-----------------------
+
+The redrawn cell is 4.8 x 3.85 um, so the 16 rows of a column take 61.6 um of cells and the
+column with its periphery is 83.8 um tall (94.2 um before). The width stays 4.8 um, which the
+precharge, write driver and sense amplifier already match. For the drawn core this gives an
+array of 76.8 x 61.6 um of cells, one wordline driver per 3.85 um row, mirrored like the rows,
+and a dummy row of the same 3.85 um above the array, so the plan's floorplan shrinks in height
+from 72 um of array to 61.6 um.
+
 Critical charge search undecided with the weak pull-up
 -------------------------------------------------------
 
