@@ -69,8 +69,8 @@ they stay out of CI, and sweeps/setup_hold.toml adds them to the project's confi
 last figures over the five corners come from the CI run of commit eafe767, on the extracted
 column of the earlier cell: a worst setup of -0.019 ns (ff_hot, so an input may still arrive
 just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns. doc/setup_hold.csv
-holds a run of the target at tt alone on commit 84a37ae, on the extracted column of the present
-cell: a setup of -0.024 ns and a hold of 0.171 ns.
+holds a run of the target at tt alone on commit 84a37ae, also on the earlier cell: a setup of
+-0.024 ns and a hold of 0.171 ns.
 
 ## Results
 
@@ -275,10 +275,11 @@ of CPU time, 2 cores).
 | Command | What it does |
 |---|---|
 | `make macro` | the whole macro at the typical corner, 76 cycles with every input valid only in the stated window, with its figures |
-| `make check` | draws the column, then the unit tests and `signoff run` on every configuration in signoff/, side by side |
+| `make check` | draws the column, then the unit tests and `signoff run` on every configuration in signoff/, side by side, the macro's on one core for each 3.6 GiB of memory |
 | `make layout` | draws the column with Magic into build/layout and fails on a DRC error |
 | `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
 | `make column-pex` | the column's capacitance extraction, build/extracted/column.spice |
+| `make wire-loads` | the drawn column's bitline and wordline wire, which the replica timer and column_sense's other columns carry |
 | `make column-png` | the layout picture doc/column_layout.png |
 | `make qcrit CORNER=tt` | the critical charge against tau, pattern and aged case, kept in doc/ |
 | `make snm CORNER=tt` | read SNM and write margin, 40 mismatch samples |
@@ -307,6 +308,7 @@ SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and
 | rtl/ | the March C- self-test controller |
 | tb/ | Icarus benches of the controller and the model |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
-| signoff/ | the configuration, the locked limits copy, the pending list |
+| signoff/ | the configurations that CI runs, the locked limits copy, the pending list |
+| sweeps/ | configurations of longer sweeps that CI does not run (the setup and hold searches) |
 | doc/ | design review table, design notes, recorded sweeps |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
