@@ -781,6 +781,19 @@ the cold nfets barely conduct below 0.6 V. Such a step is run again with 40 ns a
 pulse, and a latch still undecided then is an error as before. Steps that settle within 5 ns,
 which are nearly all of them, cost what they did.
 
+Step bound of the strike runs
+-----------------------------
+
+The strike runs were bounded at 5 ps, and with the larger charges of the new cell the Qcrit
+benches took 8.9 (qcrit_fresh) and 3.9 (qcrit_aging) CPU-minutes in the CI run of commit
+b2bab13. The pulse's PWL corners are breakpoints, so the bound only sets the steps of the
+settling latch, which the truncation error control already follows. At a 20 ps bound
+qcrit_aging at snfp_cold, ss_cold and ff_hot and qcrit_fresh at ss_cold and ff_hot gave every
+figure that the 5 ps bound gave, to the last digit (``signoff sim signoff/habsram16.toml
+qcrit_aging qcrit_fresh --corner X`` on two copies of the tree), so every step of every search
+decided alike. qcrit_aging took 31.5 against 47.6 CPU-s at snfp_cold, and qcrit_fresh 63
+against about 82 CPU-s at ff_hot. The strike runs are now bounded at 20 ps.
+
 Memory of the macro benches with the capacitor cell
 ---------------------------------------------------
 

@@ -63,8 +63,9 @@ class Strike:
     def commands(self, charge_fc, tau, settle=SETTLE):
         """One strike of charge_fc: the transient and the latch's two nodes at its end."""
         # The PWL corners are breakpoints, so the pulse itself is resolved at any step bound.
+        # 20 ps gave every step's decision that 5 ps gave (design notes).
         stop = STRIKE_START + 15 * tau + settle
-        step = 5 * PICO
+        step = 20 * PICO
         return [
             f"alter gstrike gain={charge_fc:.9e}",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",

@@ -25,7 +25,7 @@ def test_the_strike_scales_a_unit_pulse_by_its_charge():
     assert ".control" not in deck
     commands = strike().commands(12.5, tau)
     assert commands[0] == "alter gstrike gain=1.250000000e+01"
-    assert commands[1].startswith("tran 5.0000e-12 ")
+    assert commands[1].startswith("tran 2.0000e-11 ")
     assert any(line.startswith("meas tran struck_end find v(xcell.q) at=") for line in commands)
     assert commands[-1] == "destroy all"
 
