@@ -149,7 +149,18 @@ def dout_loads(clock="0"):
     return lines
 
 
-def deck(title, header, library, body, levels, saved, stop):
+def run_lines(stop, saved, data):
+    """The transient and the table of the saved nets."""
+    return [
+        f"tran 10p {stop / NANO:.3f}n 0 {MAX_STEP / PICO:.0f}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
+    ]
+
+
+def deck(title, header, library, body, levels, saved, stop, control=True):
+    """A block deck; without control, for a session that runs it with run_lines."""
     lines = [
         title,
         f".include {header}",
@@ -164,14 +175,10 @@ def deck(title, header, library, body, levels, saved, stop):
         "",
         f".options {OPTIONS}",
         ".save " + " ".join(f"v({name})" for name in saved),
-        ".control",
-        f"tran 10p {stop / NANO:.3f}n 0 {MAX_STEP / PICO:.0f}p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata block.dat " + " ".join(f"v({name})" for name in saved),
-        ".endc",
-        ".end",
     ]
+    if control:
+        lines += [".control", *run_lines(stop, saved, "block.dat"), ".endc"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -302,7 +309,11 @@ WORDLINE_EDGE = 3e-9
 COLUMN_STOP = 7e-9
 
 
-def column_deck(header, library, macro_path, sense_source):
+COLUMN_SAVED = (["wl_read", "sense_enable"] + [f"sa_out{bit}" for bit in range(BITS)]
+                + [f"sa_outb{bit}" for bit in range(BITS)] + [f"dout{bit}" for bit in range(BITS)])
+
+
+def column_deck(header, library, macro_path, sense_source, control=True):
     """16 columns reading row 15, with sense_enable from a kit-buffer edge at sense_source.
 
     The drivers are the cells that drive these nets in the macro: inv_6 for precharge_n,
@@ -327,10 +338,8 @@ def column_deck(header, library, macro_path, sense_source):
     ]
     levels = cell_levels(library.nets, array_words(READ_WORD))
     levels.update(latch_levels(READ_WORD ^ 0xFFFF))
-    saved = ["wl_read", "sense_enable"]
-    saved += [f"sa_out{bit}" for bit in range(BITS)] + [f"sa_outb{bit}" for bit in range(BITS)]
-    saved += [f"dout{bit}" for bit in range(BITS)]
-    return deck("model_check column", header, library, body, levels, saved, COLUMN_STOP)
+    return deck("model_check column", header, library, body, levels, COLUMN_SAVED, COLUMN_STOP,
+                control)
 
 
 def column_figures(table, vdd):
@@ -485,19 +494,39 @@ def next_source(tried, target):
     return source + (target - placed) / slope
 
 
+def sense_source_lines(source, vdd):
+    """Move the column deck's sense_enable source edge to source, in a running session."""
+    points = " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in steps(1, [(source, 0)]))
+    return [f"alter @vsense_input_source[pwl] = [ {points} ]"]
+
+
 def place_sense(header, library, macro_path, folder, vdd, target):
-    """Column figures with sense_enable target after the wordline, by up to PLACEMENT_RUNS runs."""
+    """Column figures with sense_enable target after the wordline, by up to PLACEMENT_RUNS runs.
+
+    The runs share one ngspice session, which parses the 16 columns once; each run after the
+    first only moves the sense_enable source.
+    """
     source = WORDLINE_EDGE + target
+    path = os.path.join(folder, "column")
+    os.makedirs(path, exist_ok=True)
+    session = ngspice.Session(column_deck(header, library, macro_path, source, control=False),
+                              path, "column", timeout=900)
     tried = []
-    for attempt in range(PLACEMENT_RUNS):
-        table = simulate(column_deck(header, library, macro_path, source), folder,
-                         f"column{attempt}")
-        wordline, sense, delays, outputs = column_figures(table, vdd)
-        placed = sense - wordline
-        if abs(placed - target) <= PLACEMENT_TOLERANCE:
-            return placed, delays, outputs
-        tried.append((source, placed))
-        source = next_source(tried, target)
+    try:
+        for attempt in range(PLACEMENT_RUNS):
+            if attempt:
+                session.batch(sense_source_lines(source, vdd))
+            data = f"column{attempt}.dat"
+            session.batch(run_lines(COLUMN_STOP, COLUMN_SAVED, data) + ["destroy all"])
+            table = function.read_table(os.path.join(path, data))
+            wordline, sense, delays, outputs = column_figures(table, vdd)
+            placed = sense - wordline
+            if abs(placed - target) <= PLACEMENT_TOLERANCE:
+                return placed, delays, outputs
+            tried.append((source, placed))
+            source = next_source(tried, target)
+    finally:
+        session.close()
     raise CheckError(f"column: sense_enable {placed / NANO:.4f} ns after the wordline, "
                      f"{target / NANO:.4f} ns asked")
 

@@ -70,3 +70,9 @@ def test_a_steady_input_still_gets_two_points():
     assert len(model_check.steps(1, [])) == 2
     points = model_check.steps(0, [(2e-9, 1), (3e-9, 1)])
     assert points[-1] == (2e-9 + model_check.EDGE / 2, 1)
+
+
+def test_sense_source_falls_at_the_asked_time():
+    line, = model_check.sense_source_lines(3e-9, 1.8)
+    assert line == ("alter @vsense_input_source[pwl] = "
+                    "[ 0.000000e+00 1.8000 2.950000e-09 1.8000 3.050000e-09 0.0000 ]")
