@@ -72,6 +72,47 @@ just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns. d
 holds a run of the target at tt alone on commit 84a37ae, also on the earlier cell: a setup of
 -0.024 ns and a hold of 0.171 ns.
 
+## Bitcell
+
+The cell is a 6T cell with a storage capacitor on each node, drawn under the kit's logic rules
+at 4.8 x 3.85 um (layout/bitcell.tcl). The column places 16 cells at a 3.85 um row pitch with
+mirrored rows, and its 4.8 um width matches the precharge, write driver and sense amplifier, so
+the drawn core will tile the array at 4.8 um and put one wordline driver in each 3.85 um row.
+
+| Device | W/L (um) | Why |
+|---|---|---|
+| pull-up, pfet_01v8 | 0.42/0.5 | weak, so what it restores during a strike is a small share of the critical charge and aging moves it little; low leakage at ff_hot |
+| pull-down, nfet_01v8 | 1.26/0.15 | wide for low threshold mismatch, which sets the read SNM spread |
+| access, nfet_01v8 | 0.84/0.15 | threshold sigma near 24 mV; 12.8 times the pull-up's current or more for writing |
+| storage capacitor, nfet_01v8 | 1.0/1.6 | gate on the node, source, drain and body on vss: about 13 fF while the node is high, which is the node a strike pulls down |
+
+A strike flips the cell when it takes the struck node past the other inverter's trip point, so
+the critical charge is the charge stored on the node plus what the pull-up restores while the
+pulse lasts. Aging weakens only the second part. The first cell (pull-up 1.0/0.25, no
+capacitor) restored about half of its charge at tau 90 ps and kept 0.904 of it when aged. The
+capacitors store more and the weak pull-up restores less, so the cell keeps 0.958 or more at
+every corner, against the specification's 0.85 and 0.93 ("within 7%") in Impact of NBTI Aging
+on the Single-Event Upset of SRAM Cells (Section III). The project row aged_ratio_robust holds
+it at 0.95. The trials that chose the sizes are in the design notes ("Aged ratio of the first
+cell").
+
+The cell gave up the following for the ratio, each against the first cell:
+
+* Read SNM: 152.6 mV at fnsp_hot against 206.7 mV. The weaker pull-up is the only change that
+  the butterfly sees. It is still 2.5 times the 60 mV limit.
+* Write speed of the rising side: at ss_cold the side that rises crosses vdd/2 0.92 ns after
+  the wordline, 0.13 ns before the self-timed wordline falls, and settles on the pull-up after
+  it. The falling side, which decides the write, crosses in 0.32 ns (design notes, "Writing
+  the capacitor cell within the self-timed pulse").
+* Recovery from a strike just short of the critical charge: at ss_cold both nodes can sit
+  near 0.6 V for over 10 ns before the cell settles, so the Qcrit search runs such a step for
+  40 ns.
+* Simulation cost: 512 more devices. A whole-macro run holds 3.2 GiB against 2.9 GiB, which
+  limits how many run at once in CI.
+
+It gained a fresh critical charge of 29 to 39 fC on the extracted column (17 to 21 fC before),
+a write margin of 588 mV (473 mV before) and a cell 0.65 um shorter.
+
 ## Results
 
 Every bench that instantiates the column simulates the column as Magic extracts it from its
@@ -79,82 +120,76 @@ layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd ga
 simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
 whole-macro rows "met on the schematic" even though their 16 columns are extracted. The
 figures are from the CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-ef2e236, which took 38 minutes and ended SIGNOFF PASS on both configurations, with the three
-planted faults caught. doc/datasheet.md is generated from the same run (`make datasheet`).
+b2bab13, which took 38 minutes and ended SIGNOFF PASS on both configurations, with the four
+planted faults caught.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: bit errors, 0xAAAA/0x5555 at 50 MHz | 0 | 0 of 512 | tt | extracted column, kit gates | met |
-| function: bit errors at every corner | 0 | 0 of 512 | all five | extracted column, kit gates | met |
-| read_access: clk to dout | 5 ns | 2.695 ns | ss_cold | extracted column, kit gates | met |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00597 | snfp_cold | extracted column | met |
-| read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 206.7 mV | fnsp_hot | schematic cell | met |
-| write_margin: mean - 3 sigma, 40 samples | 150 mV | 472.8 mV | snfp_cold | schematic cell | met |
-| qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 17.0 fC | fnsp_hot | extracted column | met |
-| qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.904 | ss_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 175.0 uA | tt | extracted column, kit gates | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.495 uA | ff_hot | extracted column, kit gates | met |
-| model_access: model against a whole-macro read | 15% | 1.38% | fnsp_hot | model, extracted column | met |
+| function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted column, kit gates | met |
+| function: bit errors at every corner | 0 | 0 of 576 | all five | extracted column, kit gates | met |
+| read_access: clk to dout | 5 ns | 2.641 ns | ss_cold | extracted column, kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00777 | snfp_cold | extracted column | met |
+| read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 152.6 mV | fnsp_hot | schematic cell | met |
+| write_margin: mean - 3 sigma, 40 samples | 150 mV | 588.3 mV | snfp_cold | schematic cell | met |
+| qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 29.1 fC | ss_cold | extracted column | met |
+| qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.958 | snfp_cold | schematic cell | met |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 173.9 uA | tt | extracted column, kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.502 uA | ff_hot | extracted column, kit gates | met |
+| model_access: model against a whole-macro read | 15% | 0.34% | snfp_cold | model, extracted column | met |
 | bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
-| bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.77 ns | slow Liberty | routed controller | met |
-| bist_hold_slack: slow and fast Liberty, 5% derate | 0 ns | 0.176 ns | fast Liberty | routed controller | met |
+| bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.83 ns | slow Liberty | routed controller | met |
+| bist_hold_slack: slow and fast Liberty, 5% derate | 0 ns | 0.170 ns | fast Liberty | routed controller | met |
 | bist_route: routing violations | 0 | 0 | | routed controller | met |
 
 The specification asks for the cell benches (read SNM, write margin) and the aged critical
 charge on the schematic cell, and for read access, the sense margin and the fresh critical
-charge on the extracted column. The project's own rows all hold in the same run: one wordline
-pulse in every active cycle with cs held high across the edges, no pulse on a row other than
-the addressed one while the inputs move 1 ns after each edge, no pulse in the idle cycles after
-the vdd ramp, a 15.9% pull-up current drop for the 60 mV aging shift at ss_cold, an access
-device at least 3.2 times as strong as the pull-up at every corner, the cycle flop's start-up
-clear within 0.78 to 1.58 ns with no pulse after it and no bit error after it, the setup
-and hold above, and every block of the read path inside its budget at ss_cold (below).
+charge on the extracted column. The project's own rows all hold in the same run:
 
-The extracted column against the schematic with its estimated wire loads, each at its worst
-corner. The schematic figures are from the CI run of commit b0f0e24, the extracted ones from
-the CI run of commit eafe767, before the output latches took their enable from sense_n.
-
-| Figure | Schematic | Extracted column |
+| Row | Limit | Figure |
 |---|---|---|
-| read access, clk to dout | 2.67 ns (ss_cold) | 2.82 ns (ss_cold) |
-| bitline split at sense_enable | 1.48 to 1.80 V | 1.34 to 1.67 V |
-| sense offset sigma | 7.9 to 18.2 mV, 18.2 mV at ss_cold | 6.6 to 9.0 mV, 9.0 mV at ss_cold |
-| fresh critical charge, tau 33 ps | 14.19 fC (fnsp_hot) | 17.0 fC (fnsp_hot) |
-| supply current, tt | 139.9 uA | 166.7 uA |
+| aged_ratio_robust: aged ratio at every corner | 0.95 or more | 0.958 (snfp_cold) |
+| setup_time: bit errors with every input valid only in the stated window | 0 | 0 at every corner |
+| hold_time: wrong-row and deselected wordline pulses in the same stimulus | 0 | 0 at every corner |
+| wordline_once_per_edge, wordline_every_cycle | one pulse an active cycle | 1 and 1 |
+| no_wrong_row, idle_after_power_up | 0 | 0 and 0 |
+| aging_shift_covers_drop: pull-up current drop for 60 mV at ss_cold | 10% or more | 17.9% |
+| access_over_pull_up | 1 or more | 12.8 (ff_hot) |
+| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.79 to 1.59 ns, 0, 0 |
+| read path budgets at ss_cold | see the model's table | all within 89% of their budgets |
 
-The drawn bitlines carry 15.1 and 15.6 fF of wire against the 7.7 fF estimate, and a row of 16
-columns 21 fF against 7.2 fF, so reads are slower, the split at sense_enable is smaller and
-each cycle charges more wire. The schematic offset came from the earlier deck-based search,
-whose ss_cold figure the present search does not reproduce on either netlist (design notes,
-"Sense offset"). The drawn storage nodes carry wiring and diffusion capacitance that the
-schematic cell lacks, which raises the critical charge. Since then the output latches are
-enabled from sense_n (design notes, "Output gates waiting on sense_enable_n"), which took
-0.12 ns off the read at ss_cold and added 8.3 uA to the supply current at tt.
+The worst aged ratio comes from case 1a (one pull-up aged, its own node struck) at tau 90 ps at
+every corner: 0.960 at tt, 0.961 at ss_cold, 0.968 at ff_hot, 0.961 at fnsp_hot and 0.958 at
+snfp_cold. The fresh schematic cell needs 24.8 to 33.5 fC at tau 3 ps and 27.1 to 38.6 fC at
+tau 90 ps over the corners, and the farthest cell of the extracted column 29.1 (ss_cold) to
+39.3 fC (ff_hot) at tau 33 ps, since its storage nodes also carry about 2 fF of wiring. At tt
+the figures of `make qcrit` are in doc/qcrit_tt.csv. doc/datasheet.md plots them at every
+corner, with the ratio against the reference paper's 7%.
+
+The bitlines split by 1.38 to 1.68 V at sense_enable, and the sense offset sigma over 40
+samples is 9.5 to 11.2 mV (6.6 to 9.0 mV on the earlier cell's column in the CI run of
+eafe767), so the split is over 120 sigma at every corner. The rise of the offset sigma has not
+been traced; the sense amplifier did not change, while the bitlines are shorter and the other
+columns' loads changed with the cell.
 
 The access times in CI are about 5% longer than the converged figure, because the macro
 benches keep ngspice's default truncation error to fit CI's time (design notes, "Time step of
 the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
-at tt takes 1.54 ns against macro_function's 1.62 ns in the same CI run.
+at ss_cold takes 2.520 ns against macro_function's 2.641 ns in the same CI run.
 
-Printed at every corner by `make power-corners` (doc/power_corners.csv, recorded before the
-output latch change), the supply current ranges from 142.8 to 200.0 uA (ff_hot) and the
-standby leakage from 0.014 to 0.49 uA, of which the array is 0.14 uA at ff_hot. Note that the
-kit's gate netlists carry no junction areas, so the periphery's junction leakage is missing
-from the standby figure.
+The recorded sweeps outside CI predate the present cell and say so: doc/power_corners.csv
+(`make power-corners`, supply current 142.8 to 200.0 uA and standby leakage 0.014 to 0.49 uA
+over the corners on the first cell, before the output latch change), doc/crossings.rst
+(`make crossings`, each block's shortest bench at the temperature and supply crossings beyond
+the five corners, on the first cell, where every row held except the aging calibration, whose
+10% drop the specification places at the slow corner and 1.62 V alone) and doc/setup_hold.csv.
+The kit's gate netlists carry no junction areas, so the periphery's junction leakage is
+missing from the standby figure.
 
-The critical charge of the schematic cell against tau and pattern at tt is in doc/qcrit_tt.csv
-(`make qcrit`). At tt the fresh cell needs 12.7, 17.4 and 26.7 fC at tau of 3, 33 and 90 ps, and the worst
-aged ratio there is 0.923 (case 1a). doc/datasheet.md plots it at every corner.
-
-Each block's shortest bench was also run at the temperature and supply crossings beyond the
-five corners (doc/crossings.rst), before the model and the output latch change. Every row
-held there except the aging calibration, whose 10% drop the specification places at the slow
-corner and 1.62 V alone.
-
-The one open item is CI's time, 38 minutes in the run of ef2e236 against the 30 it aims at,
-which `signoff/pending` lists with its reason and CI prints; the CPU table in the design notes
-shows where the time goes.
+CI took 38 minutes on 8 cores in that run against the 30 it aims at, and 215 CPU-minutes
+against the 200 that keep it within CI's 120 minutes on a 2-core machine. `signoff/pending`
+lists both with their reasons and CI prints it, and the CPU table in the design notes shows
+where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
@@ -177,27 +212,30 @@ we or addr unknown makes dout unknown, and every word unknown if it may have bee
 task `strike(address, bit, charge_fc)` flips the bit exactly when the charge exceeds the
 critical charge of the state it holds, and prints what it did.
 
-The model_check bench makes its own parameters at each corner. Each block that sets the access
-time runs in a deck of its own, on the extracted column, with its real load:
+The model_check bench makes its own parameters at each corner. The row path, the self-timed
+path and the column with the output stage behind it each run in a deck of their own, on the
+extracted column, with their real load (figures from the CI run of b2bab13):
 
 | Block | Deck | Budget | ss_cold |
 |---|---|---|---|
-| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 1.444 ns |
-| clk pin to dummy wordline | the same deck | 2.2 ns | 1.426 ns |
+| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 1.446 ns |
+| clk pin to dummy wordline | the same deck | 2.2 ns | 1.428 ns |
 | dummy wordline to trip | replica timer, control's sense gate, 16 columns reading a row | 0.2 ns | 0.178 ns |
 | trip to sense_enable | the same deck | 0.6 ns | 0.304 ns |
-| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.092 ns |
-| sense output to dout | output gates, latches and buffers, sense outputs placed at the column deck's times | 0.6 ns | 0.527 ns |
+| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.091 ns |
+| sense output to dout | output gates, latches and inverters in the same deck, behind the real sense outputs | 0.6 ns | 0.511 ns |
 
 The access time is the dummy wordline path plus the worse of the two states' sense and dout
 edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
 writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
 and compares the model's access with an independent read of the whole macro. In the CI run of
-ef2e236 the model was within 0.71% (ss_cold, 2.528 against 2.546 ns) to 1.38% (fnsp_hot) of the
-macro, and the cell's critical charge was 17.44 and 17.38 fC for q = 1 and q = 0 at ss_cold.
-Project rows hold each block to its budget at ss_cold. The planted fault fault_model_figure
-gives control a clkinv_2 for the sense_enable driver, and trip to sense_enable then takes
-0.813 ns at ss_cold.
+b2bab13 the model was within 0.11% (ff_hot) to 0.34% (snfp_cold; ss_cold 2.512 against
+2.520 ns) of the macro, and the cell's critical charge was 29.19 and 29.13 fC for q = 1 and
+q = 0 at ss_cold. Project rows hold each block to its budget at ss_cold, and every block keeps
+at least 11% of its budget there. The replica timer and column_sense's other columns carry the
+drawn column's wire as `make wire-loads` gives it (14.5 fF of bitline and 1.40 fF of wordline a
+column at tt). The planted fault fault_model_figure gives control a clkinv_2 for the
+sense_enable driver, and trip to sense_enable then takes 0.812 ns at ss_cold in the same run.
 
 ## March C- self-test
 
@@ -231,8 +269,8 @@ element's first address.
 Its bench (tb/march_bench.sv, `python3 -m habsram.bist bench`) runs the controller on the model
 and a behavioural March C- in the bench, with the same backgrounds, on a second model with the
 same fault, and counts where their verdicts, failing address or failing word differ. The model
-reads tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns access and the
-17.0 fC critical charge. The bench injects 39 faults:
+reads tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns access and a
+stated critical charge of 17.0 fC, below the cell's figure at every corner. The bench injects 39 faults:
 
 | Fault | Cases |
 |---|---|
@@ -248,15 +286,14 @@ reads tests/cases/habsram16_params_stated.txt, typed from the port table's 5 ns 
 Each decoder fault is taken with the address below and above the word, and each of those
 with both words of one parity and with words of different parity.
 
-Run on branch bist with `signoff sim signoff/habsram16.toml bist bist_reset bist_flow --corner
-tt`, on the model, March C- finds 38 of the 39 faults, and the controller and the reference
+In the CI run of b2bab13, on the model, March C- finds 38 of the 39 faults, and the controller and the reference
 agree on all 40 cases, the clean one included (failures = 0). The one listed miss is
 idempotent_up_1_w6_b2_to_w6_b4, an idempotent coupling between bits 2 and 4 of one word. Every
 background writes those two bits alike, and the bench prints it as a listed miss. With one word
 for every address (the controller before odd words were complemented, run with `python3 -m
-habsram.bist bench` on branch bist), the bench also missed stuck_open_w9. The reset test
+habsram.bist bench` on a copy of the tree), the bench also missed stuck_open_w9. The reset test
 (tb/march_reset.sv) holds reset with every input unknown, then runs a whole test, and in the
-same signoff run found no unknown output at any of 976 checks over 487 cycles. The planted
+same run found no unknown output at any of 976 checks over 487 cycles. The planted
 fault fault_logic runs the element down r0 w1 upward. Applied to a copy and run with `python3
 -m habsram.bist bench`, it gave six disagreements, on three couplings between words,
 stuck_open_w0 and two double writes.
@@ -264,11 +301,10 @@ stuck_open_w0 and two double writes.
 flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz,
 repairing at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners, with a 5% derate. The SDC
 (flow/constraint.sdc) types the macro's stated setup of 0.2 ns, hold of 0.5 ns and access of
-5 ns once, as the controller's constraints at the macro's pins. In the same signoff run on
-branch bist, timed on the routed controller with its extracted parasitics, it gave a worst
+5 ns once, as the controller's constraints at the macro's pins. In the same CI run, timed on the routed controller with its extracted parasitics, it gave a worst
 setup slack of 11.83 ns (mem_dout to fail_data, slow corner), a worst hold slack of 0.170 ns
-(mem_we against the 0.5 ns hold, fast corner) and no routing violation, in 2.0 minutes (153 s
-of CPU time, 2 cores).
+(mem_we against the 0.5 ns hold, fast corner) and no routing violation, in 1.8 minutes of
+wall time.
 
 ## Use
 
