@@ -807,53 +807,67 @@ memory (6 on this machine) and the column's configuration two.
 CPU time of CI
 --------------
 
-Each bench was given a budget a corner before it was built, in CPU minutes of one core. The
-measured columns are the wall time of each run inside the CI run of commit ef2e236
-(``.ci/run`` on a clean clone, 8 cores), read from the run folders' file times, so they include
-the slowdown of eight simulations sharing the memory. column_sense is the sum of its 40
-samples, and cell_snm and cell_write the sum of their 200 samples. The last column is the sum
-in the CI run of commit eafe767, before the model, the controller and the output latch change.
+CI may run on a machine with 2 cores, where its 120 minutes hold about 200 CPU-minutes (user
+plus system time of ``/usr/bin/time bash .ci/run``). The clean-clone run of commit ec0936b
+used 318 CPU-minutes (306 user, 12 system), so the setup and hold searches left CI for
+``make setup-hold``, the stated window moved into macro_function's own stimulus, model_check
+lost its output stage deck, and ``make check`` runs the macro's configuration on fewer cores
+(see "Memory of the macro benches with the capacitor cell").
 
-=====================  ======  =====  =======  ======  ========  =========  =====  =======
-Bench                  Budget  tt     ss_cold  ff_hot  fnsp_hot  snfp_cold  Sum    eafe767
-=====================  ======  =====  =======  ======  ========  =========  =====  =======
-macro_function         15      15.5   15.5     13.1    13.4      14.9       72.4   77.0
-column_sense           13.3    \-     \-       \-      \-        \-         55.3   63.5
-setup_search           7       6.0    6.5      5.7     5.7       6.5        30.4   33.0
-hold_search            7       6.3    6.8      6.0     5.1       5.4        29.6   31.6
-model_check            3       5.0    5.2      5.0     5.1       4.9        25.2   \-
-macro_startup          3       1.9    2.0      1.6     1.7       1.9        9.1    10.3
-qcrit_fresh            2       1.4    1.4      1.5     1.4       1.5        7.2    7.5
-qcrit_aging            2       0.5    0.5      0.5     0.5       0.5        2.5    2.9
-cell_snm, cell_write   2       \-     \-       \-      \-        \-         5.1    5.3
-aging_calibration      0.5     \-     \-       \-      \-        \-         0.1    0.1
-macro_power            6       6.4    \-       \-      \-        \-         6.4    6.1
-macro_standby          4       \-     \-       4.4     \-        \-         4.4    3.9
-bist, bist_reset       0.1     <0.1   \-       \-      \-        \-         <0.1   \-
-bist_flow              4       3.3    \-       \-      \-        \-         3.3    \-
-three planted faults   8       \-     \-       \-      \-        \-         4.1    1.8
-column.toml            1       \-     \-       \-      \-        \-         <1     <1
-=====================  ======  =====  =======  ======  ========  =========  =====  =======
+The table gives each bench's budget over the whole CI run, all corners and samples together,
+and what it used. Each run is one ngspice process on one core, so the measured columns are the
+wall time of each run folder (first to last file) summed over the bench's runs. model_check's
+two Qcrit searches run beside its decks and are not in its column, and the flow uses two
+cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-model_check's figures are wall times of a run that keeps up to three processes busy: its
-decks of 16 columns and its macro read one at a time, and the two Qcrit searches beside
-them. Alone at ss_cold, before the large decks were made to run one at a time, it used 4.97
-CPU-minutes in 2.0 minutes, so it misses its budget of 3 by about two thirds. bist_flow runs
-the stock flow on two cores (3.0 CPU-minutes alone). The planted faults are given as the wall
-time of the three side by side: fault_model_figure reruns model_check at ss_cold,
-fault_missing_read macro_startup at every corner, and fault_logic the controller's bench.
+=========================  ======  =======  ========
+Bench                      Budget  b2bab13  ec0936b
+=========================  ======  =======  ========
+macro_function             80      86.4     89
+column_sense               50      53.9     71
+model_check                15      16.7     35
+macro_startup              8       7.7      13
+setup_search, hold_search  0       0        75
+qcrit_fresh                6       8.9      \-
+qcrit_aging                3       3.9      \-
+cell_snm, cell_write       7       7.1      \-
+aging_calibration          0.1     <0.1     \-
+macro_power                6       5.6      \-
+macro_standby              4       3.6      \-
+bist, bist_reset, flow     4       1.8      \-
+planted faults             12      11.7     \-
+column.toml, unit tests    3       1.5      \-
+the rest, together         \-      \-       about 35
+whole of .ci/run           200     215.2    318
+=========================  ======  =======  ========
 
-signoff starts the benches in the order of the rows that name them, the locked rows first. In
-the run of ef2e236 the five macro_function corners and column_sense's samples filled the first
-15 to 16 minutes, the Qcrit benches ended 18 minutes in, and model_check, which holds the
-locked row model_access, ran from 17.6 to 23.2 minutes beside macro_power, macro_standby and
-the flow. The setup and hold searches started 21.6 to 28.3 minutes in and the last ended 33.7
-minutes in, with macro_startup beside them, and the faults took 4.1 minutes after that. A
-whole-macro run slows down when seven others share the memory: macro_function at tt took 10.3
-minutes alone (617 CPU-s, "Time step of the macro benches", 500 ps bound) and 15.5 minutes in
-CI, and in the run of d6fe150 eight whole-macro runs at once held 21.5 GB of the machine's
-23 GB. A deck of 16 columns takes 2.1 GB and the macro read 2.9 GB, which is why model_check
-runs them one at a time.
+The ec0936b column is the design review's reading of that run's folders, in the same way,
+which gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13 macro_function ran 76 cycles of the window
+stimulus on the capacitor cell, which took 963 CPU-s at tt alone (``signoff sim
+signoff/habsram16.toml macro_function --corner tt`` with ``rusage all``: 9104 time points, 1525
+of them rejected for truncation error, 47036 iterations, 702 s of it loading the devices),
+against 617 CPU-s for 66 cycles of the earlier stimulus on the first cell. With at most six
+benches at once its five corners cost about what they did beside eight. The planted faults
+are fault_missing_read (macro_startup at five corners, 7.3), fault_model_figure (model_check
+at ss_cold, 2.9 and its searches) and fault_logic and fault_layout (seconds).
+
+Three changes were made for CPU time, each checked before CI (attempts on the row ci_cpu):
+
+1. The run of b2bab13: searches out of CI, the window in macro_function, the output stage
+   timed in model_check's column deck, and the macro's configuration on one core for each
+   3.6 GiB. 215.2 CPU-minutes (205.9 user, 9.3 system) and 38.2 minutes of wall time.
+2. The strike runs at a 20 ps bound ("Step bound of the strike runs") and model_check's
+   placement runs in one ngspice session, which on their own benches saved about a third of
+   the Qcrit time and 18 CPU-s of model_check at tt.
+3. macro_function at tt with ``itl4=20``, to see whether its rejected time points came from
+   Newton failures: the same 9104 time points and 47068 iterations, so they come from the
+   truncation error, and the option was not kept. A run without device bypass was stopped
+   after 13 minutes, since bypass saved 19% when it was brought in.
+
+What is left is mostly the locked rows' own work: 86 CPU-minutes of macro_function, whose
+five corners each load 6,000 devices 47,000 times, and 54 of column_sense, whose 200 samples
+each expand and parse the read slice again (7.8 s of a 15 s read at tt). No row, corner,
+sample count, stimulus pattern or resolution was cut, and no tolerance was loosened.
 
 The CI runs so far, each ``.ci/run`` on a clean clone with ../shared beside it and an empty
 HOME, on 8 cores:
@@ -874,17 +888,7 @@ efc6b84   1927 s      a comment in habsram/hold.py; the same figures as eafe767,
                       change; the flow failed under make check's job server
 ef2e236   2270 s      the flow's make off the job server, the datasheet generator;
                       SIGNOFF PASS on both configurations
+b2bab13   2280 s      the capacitor cell, the window stimulus, the searches out, the
+                      macro's configuration on 6 cores; SIGNOFF PASS on both, 215.2
+                      CPU-minutes
 ========  ==========  ==============================================================
-
-So CI still misses its 30 minutes, by 8 in the last run, and ``ci_time`` stays on
-signoff/pending with that figure. model_check added about 25 CPU-minutes and a 4-minute fault
-rerun at the end. What is left is the locked rows' own work, now about 23 minutes of the first
-phase, and the setup and hold searches: 48 edges of the whole macro at each corner, in three
-bisection rounds over brackets of 960 ps. Levers that were tried and not taken are in "Step
-bounds of the power benches". Levers not tried: per-search brackets taken from the
-thresholds' known spread, which would close each search in two rounds but fail the bench as
-soon as a design change moves a threshold by a bin; fewer whole-macro runs at once against the
-memory slowdown, which also leaves cores idle; and model_check's placement runs kept in one
-ngspice session with the sources altered, which would save the 11 s of subcircuit expansion
-that each of its two to four column and output runs repeats. No row, corner, sample count,
-stimulus or resolution was cut.
