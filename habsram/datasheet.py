@@ -51,8 +51,8 @@ ROW_NETLISTS = {
 
 # Short wording for the tables; a row missing here is shown with its own `about` text
 QUANTITIES = {
-    "function_tt": "bit errors, 0xAAAA and 0x5555 at 50 MHz, typical corner",
-    "function": "bit errors, 0xAAAA and 0x5555 at 50 MHz",
+    "function_tt": "bit errors, checkerboards and solid words at 50 MHz, typical corner",
+    "function": "bit errors, checkerboards and solid words at 50 MHz",
     "read_access": "read access, clk to dout",
     "sense_margin": "sense offset over bitline split",
     "read_snm": "read SNM of the worst aged cell",
@@ -69,6 +69,7 @@ QUANTITIES = {
     "bist_route": "March C- controller after the flow, routing violations",
     "setup_time": "bit errors with every input valid only inside the stated window",
     "hold_time": "wrong-row and deselected wordline pulses under the stated window",
+    "aged_ratio_robust": "aged over fresh critical charge, the cell's own target",
     "aging_shift_covers_drop": "pull-up saturation current drop for the 60 mV aging shift",
     "access_over_pull_up": "access device over pull-up saturation current",
     "wordline_once_per_edge": "most wordline pulses in a cycle, cs held high",
@@ -482,11 +483,11 @@ def plot_qcrit(qcrit, corners, path):
     plt.close(figure)
 
 
-# reference lines of the ratio plot: value, label, colour
+# reference lines of the ratio plot: value, label, colour, style
 RATIO_LINES = [
-    (0.85, "specification, 0.85", "tab:red"),
-    (0.93, "reference paper, within 7%", "tab:purple"),
-    (0.95, "cell target, 0.95", "tab:orange"),
+    (0.85, "specification, 0.85", "black", ":"),
+    (0.93, "reference paper, within 7%", "dimgray", "--"),
+    (0.95, "cell target, 0.95", "black", "-."),
 ]
 
 
@@ -500,8 +501,8 @@ def plot_ratio(qcrit, corners, path):
                  for tau in TAUS]
         axis.plot(taus, worst, marker="o", markersize=4, linewidth=1.2,
                   label=f"{corner}, worst {figures['aged_ratio']:.3f}")
-    for value, label, color in RATIO_LINES:
-        axis.axhline(value, color=color, linestyle="--", linewidth=1.0, label=label)
+    for value, label, color, style in RATIO_LINES:
+        axis.axhline(value, color=color, linestyle=style, linewidth=1.0, label=label)
     axis.set_xscale("log")
     axis.set_xticks(taus)
     axis.set_xticklabels([str(tau) for tau in taus])
@@ -766,7 +767,9 @@ def write_document(context):
     add("")
     add(
         "The drawn core is one column of 16 cells with its precharge, sense amplifier and "
-        "write driver, drawn with Magic from the kit's device generators. Every bench that "
+        "write driver, drawn with Magic from the kit's device generators. The cell is "
+        "4.8 x 3.85 um with an nfet storage capacitor under each access device, and the rows "
+        "are mirrored so that neighbours share their supply rails. Every bench that "
         "instantiates the column simulates its capacitance extraction."
     )
     add("")
