@@ -220,6 +220,10 @@ The redrawn cell (4.8 x 3.85 um, "Aged ratio of the first cell" below) made the 
 shorter, and ``make wire-loads`` now gives 14.5 fF on bl, 14.9 fF on blb and 1.40 fF of
 wordline a column at tt. The replica bitline carries 14.5 fF, the dummy wordline 22.4 fF, and
 column_sense's other columns 19.0 and 19.4 fF with their access drains and 21.0 fF of row.
+With these loads model_check at ss_cold gave 0.178 ns from the dummy wordline to trip, 11%
+under its 0.2 ns budget, and every other block 15% or more under its own (CI run of b2bab13),
+so the replica keeps its six pulling cells. The comment that put trip 0.14 ns after the
+wordline is gone from cells/replica_timer.spice.
 
 Device bypass in macro_function
 -------------------------------
