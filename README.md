@@ -64,13 +64,12 @@ after each edge.
 The setup and hold searches (benches setup_search and hold_search, `make setup-hold`) find each
 input group's setup and hold for either data edge on the whole macro. An input counts as
 captured only when the access is correct: the right word written, the right dout, and no other
-wordline above 10% of vdd. The searches take about 75 CPU-minutes over the five corners, so
-they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration. Their
-last figures over the five corners come from the CI run of commit eafe767, on the extracted
-column of the earlier cell: a worst setup of -0.019 ns (ff_hot, so an input may still arrive
-just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns. doc/setup_hold.csv
-holds a run of the target at tt alone on commit 84a37ae, also on the earlier cell: a setup of
--0.024 ns and a hold of 0.171 ns.
+wordline above 10% of vdd. The searches take about 54 CPU-minutes over the five corners, so
+they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration.
+doc/setup_hold.csv holds their last run, `make setup-hold` at commit b882210 on the extracted
+column of the present cell: a worst setup of -0.019 ns (ff_hot, so an input may still arrive
+just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns, from which the
+port table states 0.2 and 0.5 ns.
 
 ## Bitcell
 
@@ -182,7 +181,7 @@ The recorded sweeps outside CI predate the present cell and say so: doc/power_co
 over the corners on the first cell, before the output latch change), doc/crossings.rst
 (`make crossings`, each block's shortest bench at the temperature and supply crossings beyond
 the five corners, on the first cell, where every row held except the aging calibration, whose
-10% drop the specification places at the slow corner and 1.62 V alone) and doc/setup_hold.csv.
+10% drop the specification places at the slow corner and 1.62 V alone).
 The kit's gate netlists carry no junction areas, so the periphery's junction leakage is
 missing from the standby figure.
 
