@@ -176,14 +176,14 @@ benches keep ngspice's default truncation error to fit CI's time (design notes, 
 the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
 at ss_cold takes 2.520 ns against macro_function's 2.641 ns in the same CI run.
 
-The recorded sweeps outside CI predate the present cell and say so: doc/power_corners.csv
-(`make power-corners`, supply current 142.8 to 200.0 uA and standby leakage 0.014 to 0.49 uA
-over the corners on the first cell, before the output latch change), doc/crossings.rst
-(`make crossings`, each block's shortest bench at the temperature and supply crossings beyond
-the five corners, on the first cell, where every row held except the aging calibration, whose
-10% drop the specification places at the slow corner and 1.62 V alone).
-The kit's gate netlists carry no junction areas, so the periphery's junction leakage is
-missing from the standby figure.
+Two recorded sweeps outside CI predate the present cell and have not been run again on it:
+doc/power_corners.csv (`make power-corners`, supply current 142.8 to 200.0 uA and standby
+leakage 0.014 to 0.49 uA over the corners on the first cell, before the output latch change)
+and doc/crossings.rst (`make crossings`, each block's shortest bench at the temperature and
+supply crossings beyond the five corners, on the first cell, where every row held except the
+aging calibration, whose 10% drop the specification places at the slow corner and 1.62 V
+alone). The kit's gate netlists carry no junction areas, so the periphery's junction leakage
+is missing from the standby figure.
 
 CI took 38 minutes on 8 cores in that run against the 30 it aims at, and 215 CPU-minutes
 against the 200 that keep it within CI's 120 minutes on a 2-core machine. `signoff/pending`
