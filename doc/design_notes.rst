@@ -671,6 +671,18 @@ the sense amplifier resolves, always to the right value, because the side that s
 never falls. The first try named the new buffer xsense_gate, which control already used for
 the nand2_4, and ngspice stopped with "device already exists"; it is now xlatch_enable.
 
+Self-test blind to a read that does not fire
+--------------------------------------------
+
+The March C- controller wrote one background word to every address, so the reads of an element
+expected the same word one after the other. A read that does not fire leaves dout at the word
+read before, which is then exactly what the controller expects, and only an element's first
+read could show it. Run against the new stuck-open faults (``python3 -m habsram.bist bench`` on
+a copy of the tree with the earlier controller), March C- missed stuck_open_w9. Odd words now
+take the complement of the background, so consecutive reads expect complementary words, and
+the same bench finds all three stuck-open reads and the eight decoder faults. The one listed
+miss is still the idempotent coupling between bits 2 and 4 of one word.
+
 The flow under make check
 -------------------------
 
