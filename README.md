@@ -110,7 +110,9 @@ The cell gave up the following for the ratio, each against the first cell:
   limits how many run at once in CI.
 
 It gained a fresh critical charge of 29 to 39 fC on the extracted column (17 to 21 fC before),
-a write margin of 588 mV (473 mV before) and a cell 0.65 um shorter.
+a write margin of 588 mV (473 mV before) and a cell 0.65 um shorter. The two stored states
+keep the same critical charge within 0.2% (29.19 and 29.13 fC at ss_cold), and the standby
+leakage at ff_hot moved from 0.495 to 0.502 uA.
 
 ## Results
 
