@@ -836,53 +836,60 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  ========
-Bench                      Budget  b2bab13  ec0936b
-=========================  ======  =======  ========
-macro_function             80      86.4     89
-column_sense               50      53.9     71
-model_check                15      16.7     35
-macro_startup              8       7.7      13
-setup_search, hold_search  0       0        75
-qcrit_fresh                6       8.9      \-
-qcrit_aging                3       3.9      \-
-cell_snm, cell_write       7       7.1      \-
-aging_calibration          0.1     <0.1     \-
-macro_power                6       5.6      \-
-macro_standby              4       3.6      \-
-bist, bist_reset, flow     4       1.8      \-
-planted faults             12      11.7     \-
-column.toml, unit tests    3       1.5      \-
-the rest, together         \-      \-       about 35
-whole of .ci/run           200     215.2    318
-=========================  ======  =======  ========
+=========================  ======  =======  =======  ========
+Bench                      Budget  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  ========
+macro_function             80      77.2     86.4     89
+column_sense               50      43.3     53.9     71
+model_check                15      15.8     16.7     35
+macro_startup              8       7.8      7.7      13
+setup_search, hold_search  0       0        0        75
+qcrit_fresh                6       5.1      8.9      \-
+qcrit_aging                3       2.4      3.9      \-
+cell_snm, cell_write       7       5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     \-
+macro_power                6       5.5      5.6      \-
+macro_standby              4       3.6      3.6      \-
+bist, bist_reset, flow     4       1.6      1.8      \-
+planted faults             12      10.5     11.7     \-
+column.toml, unit tests    3       1.5      1.5      \-
+the rest, together         \-      \-       \-       about 35
+whole of .ci/run           200     184.6    215.2    318
+=========================  ======  =======  =======  ========
 
-The ec0936b column is the design review's reading of that run's folders, in the same way,
-which gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13 macro_function ran 76 cycles of the window
-stimulus on the capacitor cell, which took 963 CPU-s at tt alone (``signoff sim
-signoff/habsram16.toml macro_function --corner tt`` with ``rusage all``: 9104 time points, 1525
-of them rejected for truncation error, 47036 iterations, 702 s of it loading the devices),
-against 617 CPU-s for 66 cycles of the earlier stimulus on the first cell. With at most six
-benches at once its five corners cost about what they did beside eight. The planted faults
-are fault_missing_read (macro_startup at five corners, 7.3), fault_model_figure (model_check
-at ss_cold, 2.9 and its searches) and fault_logic and fault_layout (seconds).
+The ec0936b column is the design review's reading of that run's folders, in the same way, which
+gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13
+macro_function ran 76 cycles of the window stimulus on the capacitor cell, which took 963 CPU-s
+at tt alone (``signoff sim signoff/habsram16.toml macro_function --corner tt`` with ``rusage
+all``: 9104 time points, 1525 of them rejected for truncation error, 47036 iterations, 702 s of
+it loading the devices), against 617 CPU-s for 66 cycles of the earlier stimulus on the first
+cell. With at most six benches at once its five corners cost about what they did beside eight.
+The planted faults in b2bab13 were fault_missing_read (macro_startup at five corners, 7.3),
+fault_model_figure (model_check at ss_cold, 2.9 and its searches) and fault_logic and
+fault_layout (seconds).
 
-Three changes were made for CPU time, each checked before CI (attempts on the row ci_cpu):
+Three attempts were made on the CPU time, each checked before CI:
 
 1. The run of b2bab13: searches out of CI, the window in macro_function, the output stage
    timed in model_check's column deck, and the macro's configuration on one core for each
    3.6 GiB. 215.2 CPU-minutes (205.9 user, 9.3 system) and 38.2 minutes of wall time.
-2. The strike runs at a 20 ps bound ("Step bound of the strike runs") and model_check's
-   placement runs in one ngspice session, which on their own benches saved about a third of
-   the Qcrit time and 18 CPU-s of model_check at tt.
-3. macro_function at tt with ``itl4=20``, to see whether its rejected time points came from
+2. macro_function at tt with ``itl4=20``, to see whether its rejected time points came from
    Newton failures: the same 9104 time points and 47068 iterations, so they come from the
    truncation error, and the option was not kept. A run without device bypass was stopped
    after 13 minutes, since bypass saved 19% when it was brought in.
+3. The run of b7e25d8: the strike runs at a 20 ps bound ("Step bound of the strike runs") and
+   model_check's placement runs in one ngspice session. 184.6 CPU-minutes (177.1 user, 7.5
+   system) and 33.5 minutes of wall time, with the same figures as b2bab13 but for two block
+   delays in their sixth digit. The Qcrit benches and model_check account for 6 CPU-minutes of
+   the drop. macro_function and column_sense, which did not change, took 9 and 11 CPU-minutes
+   less than in b2bab13, so runs of the same tree differ by about 10% with the machine's load.
 
-What is left is mostly the locked rows' own work: 86 CPU-minutes of macro_function, whose
-five corners each load 6,000 devices 47,000 times, and 54 of column_sense, whose 200 samples
-each expand and parse the read slice again (7.8 s of a 15 s read at tt). No row, corner,
+model_check stays above its budget of 3 CPU-minutes a corner: its decks and its macro read took
+15.8 over the five corners in b7e25d8, and its two Qcrit searches run beside them. What is left
+is mostly the locked rows' own work: 77 to 86 CPU-minutes of macro_function, whose five corners
+each take some 47,000 Newton iterations, and 43 to 54 of column_sense, whose 200 samples each
+expand and parse the read slice again (7.8 s of a 15 s read at tt). The margin to 200 is about
+the spread between two runs, so the next drawn block must come with a saving. No row, corner,
 sample count, stimulus pattern or resolution was cut, and no tolerance was loosened.
 
 The CI runs so far, each ``.ci/run`` on a clean clone with ../shared beside it and an empty
@@ -907,4 +914,6 @@ ef2e236   2270 s      the flow's make off the job server, the datasheet generato
 b2bab13   2280 s      the capacitor cell, the window stimulus, the searches out, the
                       macro's configuration on 6 cores; SIGNOFF PASS on both, 215.2
                       CPU-minutes
+b7e25d8   2005 s      strike runs at 20 ps, model_check's placement in one session;
+                      SIGNOFF PASS on both, 184.6 CPU-minutes
 ========  ==========  ==============================================================

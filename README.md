@@ -121,8 +121,10 @@ layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd ga
 simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
 whole-macro rows "met on the schematic" even though their 16 columns are extracted. The
 figures are from the CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-b2bab13, which took 38 minutes and ended SIGNOFF PASS on both configurations, with the four
-planted faults caught.
+b7e25d8, which took 33 minutes and ended SIGNOFF PASS on both configurations, with the four
+planted faults caught. doc/datasheet.md is generated from the same run (`make datasheet`), and
+the run of b2bab13 before it gave the same figures but for two block delays in their sixth
+digit.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -187,10 +189,10 @@ aging calibration, whose 10% drop the specification places at the slow corner an
 alone). The kit's gate netlists carry no junction areas, so the periphery's junction leakage
 is missing from the standby figure.
 
-CI took 38 minutes on 8 cores in that run against the 30 it aims at, and 215 CPU-minutes
-against the 200 that keep it within CI's 120 minutes on a 2-core machine. `signoff/pending`
-lists both with their reasons and CI prints it, and the CPU table in the design notes shows
-where the time goes.
+CI took 33 minutes on 8 cores in that run against the 30 it aims at, which `signoff/pending`
+lists with its reason and CI prints, and 184.6 CPU-minutes, within the 200 that keep it inside
+CI's 120 minutes on a 2-core machine (215.2 in the run of b2bab13). The CPU table in the design
+notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
@@ -215,7 +217,7 @@ critical charge of the state it holds, and prints what it did.
 
 The model_check bench makes its own parameters at each corner. The row path, the self-timed
 path and the column with the output stage behind it each run in a deck of their own, on the
-extracted column, with their real load (figures from the CI run of b2bab13):
+extracted column, with their real load (figures from the CI run of b7e25d8):
 
 | Block | Deck | Budget | ss_cold |
 |---|---|---|---|
@@ -230,7 +232,7 @@ The access time is the dummy wordline path plus the worse of the two states' sen
 edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
 writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
 and compares the model's access with an independent read of the whole macro. In the CI run of
-b2bab13 the model was within 0.11% (ff_hot) to 0.34% (snfp_cold; ss_cold 2.512 against
+b7e25d8 the model was within 0.11% (ff_hot) to 0.34% (snfp_cold; ss_cold 2.512 against
 2.520 ns) of the macro, and the cell's critical charge was 29.19 and 29.13 fC for q = 1 and
 q = 0 at ss_cold. Project rows hold each block to its budget at ss_cold, and every block keeps
 at least 11% of its budget there. The replica timer and column_sense's other columns carry the
@@ -287,7 +289,7 @@ stated critical charge of 17.0 fC, below the cell's figure at every corner. The 
 Each decoder fault is taken with the address below and above the word, and each of those
 with both words of one parity and with words of different parity.
 
-In the CI run of b2bab13, on the model, March C- finds 38 of the 39 faults, and the controller and the reference
+In the CI run of b7e25d8, on the model, March C- finds 38 of the 39 faults, and the controller and the reference
 agree on all 40 cases, the clean one included (failures = 0). The one listed miss is
 idempotent_up_1_w6_b2_to_w6_b4, an idempotent coupling between bits 2 and 4 of one word. Every
 background writes those two bits alike, and the bench prints it as a listed miss. With one word
@@ -304,7 +306,7 @@ repairing at the ss_n40C_1v60 and ff_n40C_1v95 Liberty corners, with a 5% derate
 (flow/constraint.sdc) types the macro's stated setup of 0.2 ns, hold of 0.5 ns and access of
 5 ns once, as the controller's constraints at the macro's pins. In the same CI run, timed on the routed controller with its extracted parasitics, it gave a worst
 setup slack of 11.83 ns (mem_dout to fail_data, slow corner), a worst hold slack of 0.170 ns
-(mem_we against the 0.5 ns hold, fast corner) and no routing violation, in 1.8 minutes of
+(mem_we against the 0.5 ns hold, fast corner) and no routing violation, in under 2 minutes of
 wall time.
 
 ## Use
