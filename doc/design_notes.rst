@@ -836,26 +836,26 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  =======  ========
-Bench                      Budget  b7e25d8  b2bab13  ec0936b
-=========================  ======  =======  =======  ========
-macro_function             80      77.2     86.4     89
-column_sense               50      43.3     53.9     71
-model_check                15      15.8     16.7     35
-macro_startup              8       7.8      7.7      13
-setup_search, hold_search  0       0        0        75
-qcrit_fresh                6       5.1      8.9      \-
-qcrit_aging                3       2.4      3.9      \-
-cell_snm, cell_write       7       5.1      7.1      \-
-aging_calibration          0.1     <0.1     <0.1     \-
-macro_power                6       5.5      5.6      \-
-macro_standby              4       3.6      3.6      \-
-bist, bist_reset, flow     4       1.6      1.8      \-
-planted faults             12      10.5     11.7     \-
-column.toml, unit tests    3       1.5      1.5      \-
-the rest, together         \-      \-       \-       about 35
-whole of .ci/run           200     184.6    215.2    318
-=========================  ======  =======  =======  ========
+=========================  ======  =======  =======  =======  ========
+Bench                      Budget  1087a06  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  =======  ========
+macro_function             80      67.8     77.2     86.4     89
+column_sense               50      40.4     43.3     53.9     71
+model_check                15      13.4     15.8     16.7     35
+macro_startup              8       6.4      7.8      7.7      13
+setup_search, hold_search  0       0        0        0        75
+qcrit_fresh                6       5.0      5.1      8.9      \-
+qcrit_aging                3       2.2      2.4      3.9      \-
+cell_snm, cell_write       7       4.8      5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     <0.1     \-
+macro_power                6       4.4      5.5      5.6      \-
+macro_standby              4       3.0      3.6      3.6      \-
+bist, bist_reset, flow     4       1.4      1.6      1.8      \-
+planted faults             12      8.9      10.5     11.7     \-
+column.toml, unit tests    3       1.5      1.5      1.5      \-
+the rest, together         \-      \-       \-       \-       about 35
+whole of .ci/run           200     163.8    184.6    215.2    318
+=========================  ======  =======  =======  =======  ========
 
 The ec0936b column is the design review's reading of that run's folders, in the same way, which
 gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13
@@ -882,12 +882,15 @@ Three attempts were made on the CPU time, each checked before CI:
    system) and 33.5 minutes of wall time, with the same figures as b2bab13 but for two block
    delays in their sixth digit. The Qcrit benches and model_check account for 6 CPU-minutes of
    the drop. macro_function and column_sense, which did not change, took 9 and 11 CPU-minutes
-   less than in b2bab13, so runs of the same tree differ by about 10% with the machine's load.
+   less than in b2bab13. The run of 1087a06, whose circuits and benches are those of b7e25d8
+   and whose values.csv is the same line for line, used 163.8 CPU-minutes (156.8 user, 7.0
+   system) in 29.8 minutes, so runs of the same tree differ by 10% or more with the machine's
+   load.
 
 model_check stays above its budget of 3 CPU-minutes a corner: its decks and its macro read took
 15.8 over the five corners in b7e25d8, and its two Qcrit searches run beside them. What is left
-is mostly the locked rows' own work: 77 to 86 CPU-minutes of macro_function, whose five corners
-each take some 47,000 Newton iterations, and 43 to 54 of column_sense, whose 200 samples each
+is mostly the locked rows' own work: 68 to 86 CPU-minutes of macro_function, whose five corners
+each take some 47,000 Newton iterations, and 40 to 54 of column_sense, whose 200 samples each
 expand and parse the read slice again (7.8 s of a 15 s read at tt). The margin to 200 is about
 the spread between two runs, so the next drawn block must come with a saving. No row, corner,
 sample count, stimulus pattern or resolution was cut, and no tolerance was loosened.
@@ -916,4 +919,6 @@ b2bab13   2280 s      the capacitor cell, the window stimulus, the searches out,
                       CPU-minutes
 b7e25d8   2005 s      strike runs at 20 ps, model_check's placement in one session;
                       SIGNOFF PASS on both, 184.6 CPU-minutes
+1087a06   1786 s      the datasheet and documents of b7e25d8's run; the same values.csv,
+                      SIGNOFF PASS on both, 163.8 CPU-minutes
 ========  ==========  ==============================================================

@@ -189,10 +189,12 @@ aging calibration, whose 10% drop the specification places at the slow corner an
 alone). The kit's gate netlists carry no junction areas, so the periphery's junction leakage
 is missing from the standby figure.
 
-CI took 33 minutes on 8 cores in that run against the 30 it aims at, which `signoff/pending`
-lists with its reason and CI prints, and 184.6 CPU-minutes, within the 200 that keep it inside
-CI's 120 minutes on a 2-core machine (215.2 in the run of b2bab13). The CPU table in the design
-notes shows where the time goes.
+CI took 33.5 minutes on 8 cores in that run and 184.6 CPU-minutes, within the 200 that keep it
+inside CI's 120 minutes on a 2-core machine. The run of commit 1087a06, whose circuits and
+benches are the same and whose figures are equal line for line, took 29.8 minutes and 163.8
+CPU-minutes, and the run of b2bab13 38.2 minutes and 215.2. Runs of the same tree differ by 10%
+or more with the machine's load, so CI's aim of 30 minutes stays on `signoff/pending`, which CI
+prints, and the CPU table in the design notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
