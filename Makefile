@@ -32,12 +32,12 @@ power-corners:
 		--out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
 
-# Setup and hold searches on the whole macro, sweeps/setup_hold.toml. They take about 75
-# CPU-minutes over the five corners, so they stay out of CI; macro_function holds the stated
-# window there. Each search holds a whole macro in memory, so two run at once. The figures
-# are recorded even when a row fails.
+# Setup and hold searches on the whole macro, sweeps/setup_hold.toml. They took 54 CPU-minutes
+# over the five corners, so they stay out of CI; macro_function holds the stated window there.
+# Each search holds a whole macro in memory, so they take the cores that make check gives the
+# macro's configuration. The figures are recorded even when a row fails.
 SETUP_HOLD_CORNERS ?= $(ALL_CORNERS)
-SETUP_HOLD_JOBS ?= 2
+SETUP_HOLD_JOBS ?= $(SIGNOFF_JOBS)
 setup-hold: layout
 	@status=0; \
 	signoff sim sweeps/setup_hold.toml setup_search hold_search --corner $(SETUP_HOLD_CORNERS) \

@@ -131,7 +131,8 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
      - setup_search and hold_search (python3 -m habsram.setup_hold setup or hold) search setup
        and hold of each input group and data edge at every corner on the whole macro. The
        README states 0.2 ns setup and 0.5 ns hold.
-     - setup_search and hold_search at five corners (rows setup_time and hold_time)
+     - ``make setup-hold`` at five corners (sweeps/setup_hold.toml, doc/setup_hold.csv); in
+       CI, macro_function's window stimulus (rows setup_time and hold_time)
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +185,10 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
      - setup_search and hold_search search setup and hold of cs, we, addr and din at the
        pins, per data edge, with the decoder, every wordline driver and its row in the bench. An input passes only
        with a correct access, the right word written, the right dout and no other wordline
-       above 10% of vdd. The README states the limits with a margin, and project rows hold the
-       bench to them.
-     - setup_search and hold_search at five corners (rows setup_time and hold_time)
+       above 10% of vdd. The README states the limits with a margin, and rows of
+       sweeps/setup_hold.toml hold the searches to them.
+     - ``make setup-hold`` at five corners (doc/setup_hold.csv); in CI, macro_function's
+       window stimulus (rows setup_time and hold_time)
    * - G4
      - A model fed by a parameter file that another bench writes would leave the March C-
        bench without it in a clean run, and a fault rerun of that bench alone would crash.

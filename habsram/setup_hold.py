@@ -1,7 +1,8 @@
 """Setup or hold of cs, we, addr and din at the macro pins, by bisection on the whole macro.
 
-python3 -m habsram.setup_hold setup|hold, the command benches setup_search and hold_search
-with cell = "column". Each runs its own chain of edges, so the two run side by side.
+python3 -m habsram.setup_hold setup|hold, the command benches setup_search and hold_search of
+sweeps/setup_hold.toml (make setup-hold) with cell = "column". Each runs its own chain of edges,
+so the two run side by side.
 """
 
 import os

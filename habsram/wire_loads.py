@@ -12,6 +12,7 @@ from . import netlist
 
 DEFAULT = "build/extracted/column.spice"
 ROWS = 16
+COLUMNS = 16
 SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
@@ -68,7 +69,7 @@ def main(argv=None):
         return 1
     for name, value in loads.items():
         print(f"{name} = {value:.3f}")
-    print(f"row_of_16_wordline_ff = {16 * loads['wordline_ff']:.3f}")
+    print(f"row_of_{COLUMNS}_wordline_ff = {COLUMNS * loads['wordline_ff']:.3f}")
     return 0
 
 
