@@ -69,6 +69,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null
 
 column-lvs: layout
 	signoff extract signoff/column.toml column

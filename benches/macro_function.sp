@@ -11,6 +11,7 @@ habsram16 macro function, 76 cycles at 50 MHz (checkerboard and solid words, sta
 .include ../cells/sense_amp.spice
 .include ../cells/write_driver.spice
 .include ../cells/column.spice
+.include ../cells/array.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
 .include ../cells/replica_timer.spice

@@ -8,6 +8,7 @@ habsram16 supply current, alternating write and read at 50 MHz
 .include ../cells/sense_amp.spice
 .include ../cells/write_driver.spice
 .include ../cells/column.spice
+.include ../cells/array.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
 .include ../cells/replica_timer.spice

@@ -9,6 +9,7 @@ habsram16 standby leakage, clock stopped with cs low
 .include ../cells/sense_amp.spice
 .include ../cells/write_driver.spice
 .include ../cells/column.spice
+.include ../cells/array.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
 .include ../cells/replica_timer.spice

@@ -5,6 +5,7 @@ habsram16 start-up with the cycle flop set, then a write and read of 0xAAAA and 
 .include ../cells/sense_amp.spice
 .include ../cells/write_driver.spice
 .include ../cells/column.spice
+.include ../cells/array.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
 .include ../cells/replica_timer.spice

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Type out cells/habsram16.spice, the macro's top level, from its regular structure."""
+"""Type out cells/array.spice and cells/habsram16.spice, the macro's top level, from their
+regular structure."""
 
 import os
 
@@ -11,11 +12,40 @@ def bus(name, count, suffix=""):
     return " ".join(f"{name}{index}{suffix}" for index in range(count - 1, -1, -1))
 
 
+def ascending(name, count):
+    return " ".join(f"{name}{index}" for index in range(count))
+
+
+# ngspice drops the ports of a subcircuit past its 100th (a 101-port array lost its vdd), so the
+# bitlines stay inside the array.
+def array_nets():
+    return (
+        f"{ascending('wl', ROWS)} precharge_n sense_enable write_enable {ascending('data', BITS)}"
+        f" {ascending('sa_out', BITS)} {ascending('sa_outb', BITS)} vdd vss"
+    )
+
+
+def array():
+    ports = array_nets()
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    lines = [
+        "* array: 16 columns abutted at the cell's pitch (written by cells/make_habsram16.py;",
+        "* edit that script)",
+        f".subckt array {ports}",
+    ]
+    lines += [
+        f"xcolumn{bit} bl{bit} blb{bit} {wordlines} precharge_n sense_enable write_enable"
+        f" data{bit} sa_out{bit} sa_outb{bit} vdd vss column"
+        for bit in range(BITS)
+    ]
+    lines += [".ends array", ""]
+    return "\n".join(lines)
+
+
 def top():
     ports = (
         f"clk cs we addr3 addr2 addr1 addr0 {bus('din', BITS)} {bus('dout', BITS)} vdd vss"
     )
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     selects = " ".join(f"select{row}_n" for row in range(ROWS))
     lines = [
         "* habsram16 top level (written by cells/make_habsram16.py; edit that script)",
@@ -31,11 +61,10 @@ def top():
         "* wordline drivers",
     ]
     lines += [f"xdriver{row} select{row}_n wl{row} vdd vss wordline_driver" for row in range(ROWS)]
-    lines += ["", "* columns"]
     lines += [
-        f"xcolumn{bit} bl{bit} blb{bit} {wordlines} precharge_n sense_enable write_enable"
-        f" data{bit} sa_out{bit} sa_outb{bit} vdd vss column"
-        for bit in range(BITS)
+        "",
+        "* array",
+        f"xarray {array_nets()} array",
     ]
     lines += [
         "",
@@ -62,5 +91,6 @@ def top():
 
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
-    with open(os.path.join(here, "habsram16.spice"), "w") as handle:
-        handle.write(top())
+    for name, text in (("array.spice", array()), ("habsram16.spice", top())):
+        with open(os.path.join(here, name), "w") as handle:
+            handle.write(text)

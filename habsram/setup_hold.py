@@ -387,7 +387,7 @@ def clock_waveform(edges):
 
 # Blocks taken from cells/ unless the listed netlist defines them, in include order
 BLOCKS = ["bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column",
-          "wordline_driver", "row_decoder", "replica_timer", "control", "habsram16"]
+          "array", "wordline_driver", "row_decoder", "replica_timer", "control", "habsram16"]
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 VDD_TEXT = ("0", "{vdd}")
 
@@ -400,7 +400,7 @@ def cell_nets(column_text):
 
 
 def node(bit, row, nets, side=0):
-    return f"xdut.xcolumn{bit}.{nets[row][side]}"
+    return f"xdut.xarray.xcolumn{bit}.{nets[row][side]}"
 
 
 def bench_lines(plan):

@@ -144,6 +144,16 @@ proc port_label {name layer x y} {
     port make
 }
 
+# A net name without a port, for probes in the extracted netlist
+proc net_label {name layer x y} {
+    global label_ports
+    if {!$label_ports} {
+        return
+    }
+    square $layer $x $y 0.2
+    label $name c $layer
+}
+
 # Magic's full-rule DRC on a flat copy of the cell being edited, as the GDS is judged
 proc drc_errors {} {
     global current_cell

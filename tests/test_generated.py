@@ -19,8 +19,9 @@ def test_stimuli_are_current(tmp_path):
 
 def test_top_level_is_current():
     script = os.path.join(ROOT, "cells", "make_habsram16.py")
-    code = f"import runpy; print(runpy.run_path({script!r})['top'](), end='')"
-    written = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
-                             check=True).stdout
-    with open(os.path.join(ROOT, "cells", "habsram16.spice")) as handle:
-        assert handle.read() == written, "cells/habsram16.spice is stale"
+    for function, name in (("array", "array.spice"), ("top", "habsram16.spice")):
+        code = f"import runpy; print(runpy.run_path({script!r})[{function!r}](), end='')"
+        written = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                                 check=True).stdout
+        with open(os.path.join(ROOT, "cells", name)) as handle:
+            assert handle.read() == written, f"cells/{name} is stale"

@@ -521,7 +521,7 @@ def test_deck_holds_the_start_up_memory_and_dout_without_ic():
     for bit in (0, 1):
         level = "{vdd}" if word >> bit & 1 else "0"
         other = "0" if word >> bit & 1 else "{vdd}"
-        q = f"xdut.xcolumn{bit}.xcell0_q"
+        q = f"xdut.xarray.xcolumn{bit}.xcell0_q"
         assert any(line.startswith("bhold") and f" {q} 0 I = " in line
                    and line.endswith(f"(v({q}) - {level})") for line in lines)
         assert any(line.endswith(f"(v({q}b) - {other})") for line in lines)
