@@ -63,12 +63,13 @@ RUN_NAME ?= signoff run of the working tree
 datasheet:
 	$(PYTHON) -m habsram.datasheet $(RUN) --run "$(RUN_NAME)"
 
-# Magic draws the column into build/layout and fails on a DRC error
+# Magic draws the column and the wordline driver into build/layout and fails on a DRC error
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wordline_driver.tcl </dev/null
 
 column-lvs: layout
 	signoff extract signoff/column.toml column
