@@ -91,6 +91,56 @@ A pfet_01v8 at 0.15 um leaks about 0.2 uA per um of width at ff_hot, so wordline
 at that length would have leaked about 17 uA in standby. The pfets that are off in standby
 now have L = 0.2 um, at a cost of about 50 ps at ss.
 
+Wordline driver layout
+----------------------
+
+The driver is drawn as one cell a row (layout/wordline_driver.tcl), 9.8 um wide and as tall as
+the bitcell. Its vss and vdd rails lie on the row's rails at y = 0 and 3.85 um, so the odd rows
+take a copy flipped about the shared rail, as the bitcells do. The right edge is placed on the
+array's left edge, where wl leaves on metal1 at y = 3.42 um and abuts the row's wordline, and
+select_n enters on metal1 at the left edge. The script also checks DRC on two flipped drivers
+against two bitcells, which found no error.
+
+The three stages stand side by side, each with its n devices under its p devices. Every device
+is drawn by the kit's generator as one multi-finger transistor with no gate contacts, and the
+fingers of each stage are joined by a poly bar between the n and p rows with a single contact.
+The generator's nwell reaches 0.31 um below a p diffusion, so the n and p rows are 0.65 um
+apart. The p fingers are at most 1.4 um, which keeps the output stage's diffusion 0.27 um
+clear of a well tap on the rail, so the well taps sit over the first two stages instead. The
+schematic lists each finger as a device of its own with its share of the diffusion junctions,
+and LVS matches it device for device.
+
+======  ==========  =========================
+Device  Total (um)  Fingers
+======  ==========  =========================
+xp1     1.68        2 x 0.84, L 0.2
+xn1     0.42        1
+xp2     1.26        2 x 0.63
+xn2     2.1         2 x 1.05
+xp3     11.2        8 x 1.4, L 0.2
+xn3     3.15        3 x 1.05
+======  ==========  =========================
+
+The first cut kept the schematic's 8.4/2.1 output stage. Into a row of 16 schematic bitcells
+with 22.4 fF of wordline wire from the extracted column, it rose in 0.155 ns at ss_cold on the
+extracted driver (0.149 ns on the schematic), which misses the 0.15 ns limit. The output stage
+is now 11.2/3.15. An operating-point run of a lone 1/0.2 pfet at ff_hot gives 1.2 nA per um
+when off, so the wider xp3 adds about 50 nA to the array's standby leakage. The macro's benches
+were not rerun with the wider driver.
+
+The wl edges below are from ``signoff run signoff/wordline_driver.toml`` (bench wordline_edges,
+extracted driver with C only, schematic bitcells).
+
+=========  =========  =========
+Corner     Rise (ns)  Fall (ns)
+=========  =========  =========
+tt         0.086      0.099
+ss_cold    0.125      0.124
+ff_hot     0.071      0.091
+fnsp_hot   0.111      0.124
+snfp_cold  0.092      0.105
+=========  =========  =========
+
 Slow 0 to 1 write
 -----------------
 
