@@ -105,8 +105,8 @@ The three stages stand side by side, each with its n devices under its p devices
 is drawn by the kit's generator as one multi-finger transistor with no gate contacts, and the
 fingers of each stage are joined by a poly bar between the n and p rows with a single contact.
 The generator's nwell reaches 0.31 um below a p diffusion, so the n and p rows are 0.65 um
-apart. The p fingers are at most 1.4 um, which keeps the output stage's diffusion 0.27 um
-clear of a well tap on the rail, so the well taps sit over the first two stages instead. The
+apart. The output stage's 1.4 um p fingers end 0.215 um below a tap on the vdd rail, short of
+the 0.27 um that diff/tap.3 asks, so the well taps sit over the first two stages instead. The
 schematic lists each finger as a device of its own with its share of the diffusion junctions,
 and LVS matches it device for device.
 
