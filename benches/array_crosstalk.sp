@@ -46,7 +46,7 @@ let low = 0.2 * $&supply
 let middle = 0.5 * $&supply
 
 * split at sense_enable's rise in each read, column 7 of the array and the column alone
-meas tran solid_sense_ns when v(sense_enable)=$&middle rise=1
+meas tran solid_sense when v(sense_enable)=$&middle rise=1
 meas tran solid_bl find v(xarray.bl7) when v(sense_enable)=$&middle rise=1
 meas tran solid_blb find v(xarray.blb7) when v(sense_enable)=$&middle rise=1
 meas tran solid_bl_alone find v(bl_alone) when v(sense_enable)=$&middle rise=1
@@ -93,7 +93,7 @@ foreach column 0 2 4 6 8 10 12 14
   let bit_errors = bit_errors + ((out gt low) or (outb lt high))
 end
 
-let solid_sense_ns = solid_sense_ns * 1e9
-print solid_sense_ns split_alone_mv solid_split_fraction checker_split_fraction bit_errors
+let sense_ns = solid_sense * 1e9
+print sense_ns split_alone_mv solid_split_fraction checker_split_fraction bit_errors
 .endc
 .end

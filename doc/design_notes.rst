@@ -141,6 +141,70 @@ fnsp_hot   0.111      0.124
 snfp_cold  0.092      0.105
 =========  =========  =========
 
+Array layout and column pairing
+-------------------------------
+
+The array (layout/array.tcl) places 16 drawn columns at the cell's 4.8 um pitch, each one a copy
+of the column with no mirroring. The rows' wordlines, rails and precharge_n run across the whole
+cell or block width, so they join where the columns abut. write_enable and sense_enable end
+inside each column, so the array carries both across on metal1 0.23 um wide at their column
+heights. The array is 76.8 x 83.9 um (6444 um^2 in ``signoff run signoff/array.toml``), and
+its DRC, LVS and extraction take 15 s.
+
+With repeated columns, the blb of one column runs beside the bl of the next on metal2, 0.28 um
+apart over the column's 83.8 um. The extraction (C only, ``signoff extract signoff/array.toml
+array``) gives these figures:
+
+===============================================  ===========
+Net                                              Wire (fF)
+===============================================  ===========
+bl7, inner column, in the array                  19.88
+blb6 to bl7 coupling, part of the above          8.68
+bl7 to blb7, the column's own pair               0.87
+bl0, array edge, no neighbour on its left        14.58
+bl, the column extracted alone                   14.48
+wl7, one row of 16 columns                       21.84
+===============================================  ===========
+
+So 8.7 fF of a bitline's wire, about a third of its whole load with the access and periphery
+junctions, is to the neighbouring column's bitline. Mirrored columns put bl beside bl and blb
+beside blb at the same spacing, which moves the harmful data pattern (opposite states in the
+neighbours in place of equal ones) but not the coupling. A grounded metal2 line between the
+columns needs 0.14 um of line and 0.14 um of space on each side, 0.42 um in all, where there is
+0.28 um, and the via pads of the bitline contacts reach to within 0.15 um of the cell edge. It
+would mean a wider or redrawn cell, which every figure of the cell rests on, so the columns
+stay repeated and unshielded, and the array's own bench measures what the coupling costs.
+
+array_crosstalk reads row 15 of column 7 twice, once under 0xFFFF (every neighbour holds the
+same state, so blb6 falls beside the held-high bl7) and once under 0xAAAA (the neighbours'
+falling lines are away from column 7's high one), beside the drawn column alone. Every
+control is an ideal source, so sense_enable rises 0.5 ns after the wordline in both, about the
+0.48 ns that model_check's self-timed path takes at ss_cold. The split at sense_enable is
+given as a fraction of the column's alone:
+
+=========  ============  ============  ==============  ==========
+Corner     Alone (mV)    0xFFFF        0xAAAA          Bit errors
+=========  ============  ============  ==============  ==========
+tt         1770.9        0.825         1.003           0
+ss_cold    1596.6        0.806         1.003           0
+=========  ============  ============  ==============  ==========
+
+(runs xt_tt and xt_ss, ``signoff sim signoff/array.toml array_crosstalk --corner X``,
+extracted array and column). By sense_enable the falling bitline is near vss at both corners,
+and the held-high bitline beside a falling neighbour has drooped by about 0.3 V. That still
+leaves the sense amplifier more than 1.2 V against an offset whose sigma is 9.5 to 11.2 mV
+(column_sense), so the coupling costs no margin that a row can see.
+
+Subcircuits of more than 100 ports
+----------------------------------
+
+The array was first written with its 32 bitlines among its ports, 101 in all. In run xt_tt every
+node of the array sat at 0 V and every bit came back wrong. ngspice drops the ports past a
+subcircuit's 100th: in the expanded listing the array's vdd had become the parameter {vdd}, so
+no device in the array was supplied, and a test subcircuit of 101 ports drew no current from its
+supply where one of 100 did. The bitlines are now nets inside the array, labelled in the layout
+for probes but not ports, which leaves 69 ports.
+
 Slow 0 to 1 write
 -----------------
 
