@@ -107,11 +107,14 @@ check: layout
 
 # A whole-macro run holds about 3.2 GiB, so the macro's configuration runs no more benches at
 # once than the memory takes. Ten whole-macro runs at once filled a 23 GiB machine and the
-# kernel stopped three of them. The column's configuration is small and takes two cores.
+# kernel stopped three of them. The column's configuration is small and takes two cores. The
+# array's bench holds 2.1 GiB, so its configuration runs one bench at a time beside them.
 MACRO_RUN_GIB := 3.6
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // $(MACRO_RUN_GIB)))))")
 JOBS_habsram16 = $(SIGNOFF_JOBS)
 JOBS_column = 2
+JOBS_array = 1
+JOBS_wordline_driver = 1
 
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== started signoff run signoff/$*.toml on $(or $(JOBS_$*),1) cores"
