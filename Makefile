@@ -63,12 +63,15 @@ RUN_NAME ?= signoff run of the working tree
 datasheet:
 	$(PYTHON) -m habsram.datasheet $(RUN) --run "$(RUN_NAME)"
 
-# Magic draws the column into build/layout and fails on a DRC error
+# Magic draws the column and the replica timer's leaves into build/layout, each script
+# failing on a DRC error
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dummy_row.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_column.tcl </dev/null
 
 column-lvs: layout
 	signoff extract signoff/column.toml column
@@ -104,11 +107,13 @@ check: layout
 
 # A whole-macro run holds about 3.2 GiB, so the macro's configuration runs no more benches at
 # once than the memory takes. Ten whole-macro runs at once filled a 23 GiB machine and the
-# kernel stopped three of them. The column's configuration is small and takes two cores.
+# kernel stopped three of them. The column's and the replica timer's configurations are small
+# and take two cores each.
 MACRO_RUN_GIB := 3.6
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // $(MACRO_RUN_GIB)))))")
 JOBS_habsram16 = $(SIGNOFF_JOBS)
 JOBS_column = 2
+JOBS_replica_timer = 2
 
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== started signoff run signoff/$*.toml on $(or $(JOBS_$*),1) cores"

@@ -13,6 +13,8 @@ habsram16 macro function, 76 cycles at 50 MHz (checkerboard and solid words, sta
 .include ../cells/column.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
+.include ../cells/dummy_row.spice
+.include ../cells/replica_column.spice
 .include ../cells/replica_timer.spice
 .include ../cells/control.spice
 .include ../cells/habsram16.spice

@@ -10,6 +10,8 @@ habsram16 supply current, alternating write and read at 50 MHz
 .include ../cells/column.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
+.include ../cells/dummy_row.spice
+.include ../cells/replica_column.spice
 .include ../cells/replica_timer.spice
 .include ../cells/control.spice
 .include ../cells/habsram16.spice

@@ -11,6 +11,8 @@ habsram16 standby leakage, clock stopped with cs low
 .include ../cells/column.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
+.include ../cells/dummy_row.spice
+.include ../cells/replica_column.spice
 .include ../cells/replica_timer.spice
 .include ../cells/control.spice
 .include ../cells/habsram16.spice

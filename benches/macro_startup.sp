@@ -7,6 +7,8 @@ habsram16 start-up with the cycle flop set, then a write and read of 0xAAAA and 
 .include ../cells/column.spice
 .include ../cells/wordline_driver.spice
 .include ../cells/row_decoder.spice
+.include ../cells/dummy_row.spice
+.include ../cells/replica_column.spice
 .include ../cells/replica_timer.spice
 .include ../cells/control.spice
 .include ../cells/habsram16.spice

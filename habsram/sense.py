@@ -28,6 +28,8 @@ BLOCKS = [
     "column",
     "wordline_driver",
     "row_decoder",
+    "dummy_row",
+    "replica_column",
     "replica_timer",
     "control",
 ]

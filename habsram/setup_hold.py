@@ -387,7 +387,8 @@ def clock_waveform(edges):
 
 # Blocks taken from cells/ unless the listed netlist defines them, in include order
 BLOCKS = ["bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column",
-          "wordline_driver", "row_decoder", "replica_timer", "control", "habsram16"]
+          "wordline_driver", "row_decoder", "dummy_row", "replica_column", "replica_timer",
+          "control", "habsram16"]
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 VDD_TEXT = ("0", "{vdd}")
 
