@@ -5,7 +5,7 @@
 * Every cell has qb tied to vdd and blb on vdd, as in layout/replica_column.tcl, so it holds
 * a zero on the replica bitline side and its blb side never conducts.
 
-* pulling cells, rows 10 to 15, which discharge replica_bl through access and pull-down in
+* pulling cells, rows 4 to 15, which discharge replica_bl through access and pull-down in
 * series as a read of a stored zero does
 xcell15_bl replica_bl dummy_wl vdd q15 vdd vss bitcell_half
 xcell15_blb vdd dummy_wl q15 vdd vdd vss bitcell_half
@@ -19,20 +19,20 @@ xcell11_bl replica_bl dummy_wl vdd q11 vdd vss bitcell_half
 xcell11_blb vdd dummy_wl q11 vdd vdd vss bitcell_half
 xcell10_bl replica_bl dummy_wl vdd q10 vdd vss bitcell_half
 xcell10_blb vdd dummy_wl q10 vdd vdd vss bitcell_half
+xcell9_bl replica_bl dummy_wl vdd q9 vdd vss bitcell_half
+xcell9_blb vdd dummy_wl q9 vdd vdd vss bitcell_half
+xcell8_bl replica_bl dummy_wl vdd q8 vdd vss bitcell_half
+xcell8_blb vdd dummy_wl q8 vdd vdd vss bitcell_half
+xcell7_bl replica_bl dummy_wl vdd q7 vdd vss bitcell_half
+xcell7_blb vdd dummy_wl q7 vdd vdd vss bitcell_half
+xcell6_bl replica_bl dummy_wl vdd q6 vdd vss bitcell_half
+xcell6_blb vdd dummy_wl q6 vdd vdd vss bitcell_half
+xcell5_bl replica_bl dummy_wl vdd q5 vdd vss bitcell_half
+xcell5_blb vdd dummy_wl q5 vdd vdd vss bitcell_half
+xcell4_bl replica_bl dummy_wl vdd q4 vdd vss bitcell_half
+xcell4_blb vdd dummy_wl q4 vdd vdd vss bitcell_half
 
 * idle cells, wordline on vss, leaking onto replica_bl
-xcell9_bl replica_bl vss vdd q9 vdd vss bitcell_half
-xcell9_blb vdd vss q9 vdd vdd vss bitcell_half
-xcell8_bl replica_bl vss vdd q8 vdd vss bitcell_half
-xcell8_blb vdd vss q8 vdd vdd vss bitcell_half
-xcell7_bl replica_bl vss vdd q7 vdd vss bitcell_half
-xcell7_blb vdd vss q7 vdd vdd vss bitcell_half
-xcell6_bl replica_bl vss vdd q6 vdd vss bitcell_half
-xcell6_blb vdd vss q6 vdd vdd vss bitcell_half
-xcell5_bl replica_bl vss vdd q5 vdd vss bitcell_half
-xcell5_blb vdd vss q5 vdd vdd vss bitcell_half
-xcell4_bl replica_bl vss vdd q4 vdd vss bitcell_half
-xcell4_blb vdd vss q4 vdd vdd vss bitcell_half
 xcell3_bl replica_bl vss vdd q3 vdd vss bitcell_half
 xcell3_blb vdd vss q3 vdd vdd vss bitcell_half
 xcell2_bl replica_bl vss vdd q2 vdd vss bitcell_half

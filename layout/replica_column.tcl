@@ -6,7 +6,7 @@ start_cell replica_column
 
 # The top rows pull replica_bl on dummy_wl, the rest are idle with wl on vss. Keep this in
 # step with cells/replica_column.spice.
-set pulling 6
+set pulling 12
 set rows 16
 set dummy_wl_x 3.2
 
