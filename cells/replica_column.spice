@@ -43,7 +43,8 @@ xcell0_bl replica_bl vss vdd q0 vdd vss bitcell_half
 xcell0_blb vdd vss q0 vdd vdd vss bitcell_half
 
 * replica precharge, off while dummy_wl is high
-* restores the replica bitline within 0.5 ns of dummy_wl falling at ss_cold; on in standby, so minimum length
+* as the column's bitline pull-up; restores replica_bl to 90% 0.53 ns after dummy_wl falls at ss_cold
+* (replica_timer bench, extracted leaves), well inside the cycle; on in standby, so minimum length
 xprecharge replica_bl dummy_wl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * trip gate

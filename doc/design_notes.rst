@@ -225,6 +225,99 @@ under its 0.2 ns budget, and every other block 15% or more under its own (CI run
 so the replica keeps its six pulling cells. The comment that put trip 0.14 ns after the
 wordline is gone from cells/replica_timer.spice.
 
+Replica timer layout
+--------------------
+
+The replica timer is now drawn as two leaf blocks, dummy_row and replica_column, which
+cells/replica_timer.spice places behind the kit nand3 row gate and the schematic
+wordline_driver. Both leaves are listed in signoff/habsram16.toml, so every macro bench and
+model_check simulate their extraction, and signoff/replica_timer.toml checks them on their own.
+
+In array coordinates (cells from x = -2.4 to 74.4, rows from y = 0 to 61.6) they are placed as
+follows:
+
+==============  ===========  ==================================================================
+Leaf            Origin       Contents
+==============  ===========  ==================================================================
+dummy_row       (0, 61.6)    16 cells on the array's top vss rail, a 17th row on dummy_wl
+replica_column  (77.4, 0)    16 cells at the row pitch, 0.6 um right of the array, with the
+                             replica precharge and the trip gate below y = 0 and a vdd rail at
+                             y = -5.4
+==============  ===========  ==================================================================
+
+The dummy row shares its vss rail with the array's top row, whose bitlines end on that edge,
+so layout/dummy_row.tcl flattens the bitcell and cuts its bitlines back to the contacts. Each
+contact is tied in metal1 to the storage node on its own side and q is tied to vss. The row
+then powers up holding q = 0 and draws no current while dummy_wl is high. The replica column
+keeps 0.6 um from the array because every cell's wordline runs to the cell's edges. Each of
+its cells has qb tied to vdd in metal2 and blb on vdd, so it holds a zero on replica_bl. The
+idle rows tie their wordline to their own vss rail in metal1 beside the cell. dummy_wl enters
+the replica column through a metal1 stub that meets the dummy row's wordline at x = 74.4, and a
+metal2 line 0.8 um right of the cells takes it down to the pulling cells and the precharge gate.
+
+The drawn loads against the estimates they replaced are below. The drawn capacitances are the
+sums of the capacitors on each net in build/extracted/dummy_row.spice and replica_column.spice,
+with coupling counted in full.
+
+=========================  ==================================  ================================
+Load                       Schematic estimate                  Drawn
+=========================  ==================================  ================================
+replica_bl                 14.5 fF of wire, and 3 fF for the   11.4 fF of wire, with the
+                           junctions of a real column's        foot's own junctions in the
+                           periphery                           device models
+dummy_wl, dummy row        22.4 fF                             21.3 fF
+dummy_wl, replica column   none                                25.8 fF, of which about 16 fF
+                                                               is the pulling cells' own
+                                                               wordlines (1.36 fF each, from
+                                                               the extractions with six and
+                                                               twelve)
+access gates on dummy_wl   32 (6 pulling, 26                   56 (32 in the dummy row, 2 in
+                           stand-ins)                          each pulling cell)
+=========================  ==================================  ================================
+
+With the schematic's six pulling cells the extracted leaves gave 0.194 ns from dummy_wl to trip
+at ss_cold (``signoff sim signoff/replica_timer.toml replica_timer --corner ss_cold``), over the
+0.18 ns that keeps 10% of the 0.2 ns budget. The heavier dummy_wl is the cause. With eight
+pulling cells it took 272 ps from 10% to 90% of vdd, against 173 ps for the schematic with the
+estimates in the same deck. Seven, eight, ten and twelve pulling cells gave 0.188, 0.184, 0.178
+and 0.174 ns, so the column has twelve (rows 4 to 15) and four idle cells. Note that trip itself
+moved by less than 10 ps over these runs. The figure falls because each pulling cell adds two
+gates to dummy_wl, whose 50% point comes later, while replica_bl falls faster. At ss_cold trip
+comes 60 ps later than with the schematic and its estimates in the same deck (3.836 against
+3.775 ns from the start), and the read's access time carries that.
+
+The run of ``signoff run signoff/replica_timer.toml -j 2`` on d02ebd7 ended SIGNOFF PASS in 38 s
+and 74.5 CPU-s, with DRC, LVS and extraction of both leaves and these figures:
+
+==========  ================  ================  ================
+Corner      dummy_wl to trip  dummy_wl fall to  Cycle left after
+                              trip fall         dummy_wl falls
+==========  ================  ================  ================
+tt          0.099 ns          0.334 ns          15.38 ns
+ss_cold     0.174 ns          0.531 ns          15.03 ns
+ff_hot      0.066 ns          0.262 ns          15.50 ns
+fnsp_hot    0.116 ns          0.376 ns          15.27 ns
+snfp_cold   0.141 ns          0.428 ns          15.28 ns
+==========  ================  ================  ================
+
+In that bench wl_enable falls 4 ns after the clock edge, so trip is back low at least 14.5 ns
+before the next edge. ``signoff sim signoff/habsram16.toml model_check --corner ss_cold`` on the
+same tree, with all three extracted leaves, met every budget row:
+
+==============================  ========  ========
+Budget row                      Figure    Budget
+==============================  ========  ========
+budget_clk_to_wordline          1.447 ns  2.2 ns
+budget_clk_to_dummy_wordline    1.493 ns  2.2 ns
+budget_wordline_to_trip         0.170 ns  0.2 ns
+budget_trip_to_sense_enable     0.303 ns  0.6 ns
+budget_sense_enable_to_output   0.091 ns  0.3 ns
+budget_output_to_dout           0.507 ns  0.6 ns
+==============================  ========  ========
+
+Its macro read took 2.571 ns, and the model's access was within 0.28% of it. The whole-macro
+benches were not run on the drawn leaves.
+
 Device bypass in macro_function
 -------------------------------
 

@@ -2,8 +2,8 @@
 
 python3 -m habsram.wire_loads [build/extracted/column.spice]
 
-The schematics that stand in for undrawn blocks (the replica timer, column_sense's other
-columns) carry these figures as their wire loads.
+column_sense's other columns, which stand in for drawn columns in its slice, carry these
+figures as their wire loads.
 """
 
 import sys
