@@ -1,10 +1,10 @@
 """model_check: the model's parameters from block benches, and its access against the macro.
 
-python3 -m habsram.model_check, the command bench with cell = "column". The row path, the
-self-timed path and the column with the output stage behind it each run in a deck of their own
-under their real load, the critical charge of each state
-comes from the Qcrit search on the listed column, and a short read of the whole macro is the
-reference that the model's access time is held to.
+python3 -m habsram.model_check, the command bench whose cells are the column and the replica
+timer's two leaves. The row path, the self-timed path and the column with the output stage
+behind it each run in a deck of their own under their real load, the critical charge of each
+state comes from the Qcrit search on the listed column, and a short read of the whole macro is
+the reference that the model's access time is held to.
 """
 
 import concurrent.futures

@@ -1,8 +1,8 @@
 """Setup or hold of cs, we, addr and din at the macro pins, by bisection on the whole macro.
 
 python3 -m habsram.setup_hold setup|hold, the command benches setup_search and hold_search of
-sweeps/setup_hold.toml (make setup-hold) with cell = "column". Each runs its own chain of edges,
-so the two run side by side.
+sweeps/setup_hold.toml (make setup-hold), whose cells are the column and the replica timer's
+two leaves. Each runs its own chain of edges, so the two run side by side.
 """
 
 import os
