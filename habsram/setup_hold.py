@@ -1,8 +1,8 @@
 """Setup or hold of cs, we, addr and din at the macro pins, by bisection on the whole macro.
 
 python3 -m habsram.setup_hold setup|hold, the command benches setup_search and hold_search of
-sweeps/setup_hold.toml (make setup-hold) with cell = "column". Each runs its own chain of edges,
-so the two run side by side.
+sweeps/setup_hold.toml (make setup-hold), whose cells are the column and the replica timer's
+two leaves. Each runs its own chain of edges, so the two run side by side.
 """
 
 import os
@@ -387,7 +387,8 @@ def clock_waveform(edges):
 
 # Blocks taken from cells/ unless the listed netlist defines them, in include order
 BLOCKS = ["bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column",
-          "array", "wordline_driver", "row_decoder", "replica_timer", "control", "habsram16"]
+          "array", "wordline_driver", "row_decoder", "dummy_row", "replica_column",
+          "replica_timer", "control", "habsram16"]
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
 VDD_TEXT = ("0", "{vdd}")
 
