@@ -7,7 +7,7 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: macro qcrit snm power-corners setup-hold crossings layout column-lvs column-pex wire-loads column-png model-check bist datasheet test check $(SIGNOFF_RUNS)
+.PHONY: macro qcrit snm power-corners setup-hold crossings layout column-lvs column-pex wire-loads column-png core-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
 macro:
@@ -90,6 +90,12 @@ wire-loads: column-pex
 column-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_column.py build/layout/column.gds doc/column_layout.png
 
+# The analog core as the floorplan places it: array, wordline drivers, dummy row and replica
+core-png: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/plot_column.py build/layout/core.gds doc/core_layout.png \
+		--width 560 --height 520 --window -13 -23 82.5 66.5
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -107,11 +113,11 @@ check: layout
 	cat signoff/pending; \
 	exit $$status
 
-# A whole-macro run holds about 3.2 GiB, so the macro's configuration runs no more benches at
-# once than the memory takes. Ten whole-macro runs at once filled a 23 GiB machine and the
-# kernel stopped three of them. The column's and the replica timer's configurations are small
-# and take two cores each. The array's bench holds 2.0 GiB, so its configuration runs one bench at
-# a time beside them.
+# A whole-macro run holds about 3.3 GiB (macro_standby at ff_hot on the drawn core), so the
+# macro's configuration runs no more benches at once than the memory takes. Ten whole-macro runs
+# at once filled a 23 GiB machine and the kernel stopped three of them. The column's and the
+# replica timer's configurations are small and take two cores each. The array's bench holds
+# 2.0 GiB, so its configuration runs one bench at a time beside them.
 MACRO_RUN_GIB := 3.6
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // $(MACRO_RUN_GIB)))))")
 JOBS_habsram16 = $(SIGNOFF_JOBS)

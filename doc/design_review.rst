@@ -287,3 +287,21 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
        bench adds stuck-open reads and the classic address decoder faults (an address that
        writes and reads another word, an address that also writes a second word).
      - bist (row bist_bench), with the listed miss printed; fault_logic
+   * - H5
+     - With repeated columns, 0xAAAA and 0x5555 make neighbouring bitlines fall together or
+       stay high together, so a crosstalk test with them prints a ratio near 1 whatever the
+       coupling.
+     - major
+     - The columns are repeated, so array_crosstalk reads column 7's farthest cell under
+       0xFFFF, which puts a falling blb beside its held-high bl, and prints the harmless 0xAAAA
+       beside it. Both splits are given as a fraction of the drawn column's alone.
+     - array_crosstalk at five corners in signoff/array.toml (row array_crosstalk, bit
+       errors; the two fractions printed)
+   * - H6
+     - column_sense, qcrit_fresh and model_check's block decks take one isolated extracted
+       column, so their figures would stay column figures after the array is drawn.
+     - minor
+     - The README labels those figures "extracted column" and gives the macro benches, which
+       take the extracted array, drivers and replica leaves, in a table of their own beside the
+       array's row.
+     - the README's tables against the CI run they name

@@ -1,4 +1,5 @@
-"""Render the drawn column to a PNG: the periphery and the first three cells, in the PDK's colours."""
+"""Render a drawn block to a PNG in the PDK's colours. The defaults show the column's periphery
+and its first three cells."""
 
 import argparse
 import os
