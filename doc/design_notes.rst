@@ -1027,6 +1027,36 @@ setup and hold searches filled the machine's 23 GiB, and the kernel stopped thre
 has cores, so ``make check`` now gives the macro's configuration one core for each 3.6 GiB of
 memory (6 on this machine) and the column's configuration two.
 
+Macro benches on the drawn core
+-------------------------------
+
+The macro's decks now take the extracted array in place of 16 copies of the extracted column,
+so every whole-macro bench sees the coupling between neighbouring columns and the 5.4 fF more
+wire that an inner column's bitlines carry. The wordline drivers and the replica timer's two
+leaves are extracted too, and the kit gates of the decoder, the control and the output stage
+stay schematic.
+
+macro_function at tt, both runs on the same machine at the same time
+(``signoff sim signoff/habsram16.toml macro_function --corner tt`` under ``/usr/bin/time``):
+
+==================================================  ========  ===========  ==========
+Tree                                                CPU (s)   access (ns)  Bit errors
+==================================================  ========  ===========  ==========
+0b499d1, 16 extracted columns (run mf_before)       932.9     1.5985       0
+the extracted array, schematic drivers and replica  992.7     1.5823       0
+(run mf_array)
+==================================================  ========  ===========  ==========
+
+The array costs 6% a corner. The drawn drivers (each stage listed finger by finger) and the
+replica leaves (twelve pulling cells and a dummy row of 16 cells) add about 330 devices to the
+macro's 4500, and their cost is in the CI table below. A whole-macro run now holds 3.3 GiB
+(macro_standby at ff_hot, 3.58 GB of resident memory), against 3.1 before. With the drawn core
+macro_standby gave 0.650 uA at ff_hot (run sb_ff), against 0.502 uA in the CI run of b7e25d8.
+The core gained the wider output stage of the wordline drivers and the replica's 32 drawn cells
+in place of 42 half cells, and how the rise splits between them was not measured. A 1 ns step
+bound in place of ngspice's 100 ps default moved the figure to 0.628 uA (3.4%, run sb1n on a
+copy of the tree), so the bench keeps the default.
+
 CPU time of CI
 --------------
 

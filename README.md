@@ -316,12 +316,13 @@ wall time.
 | Command | What it does |
 |---|---|
 | `make macro` | the whole macro at the typical corner, 76 cycles with every input valid only in the stated window, with its figures |
-| `make check` | draws the column, then the unit tests and `signoff run` on every configuration in signoff/, side by side, the macro's on one core for each 3.6 GiB of memory |
-| `make layout` | draws the column with Magic into build/layout and fails on a DRC error |
+| `make check` | draws the core's blocks, then the unit tests and `signoff run` on every configuration in signoff/, side by side, the macro's on one core for each 3.6 GiB of memory |
+| `make layout` | draws the column, the array, the wordline driver and the replica timer's two leaves with Magic into build/layout, and fails on a DRC error |
 | `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
 | `make column-pex` | the column's capacitance extraction, build/extracted/column.spice |
 | `make wire-loads` | the drawn column's bitline and wordline wire, which the replica timer and column_sense's other columns carry |
 | `make column-png` | the layout picture doc/column_layout.png |
+| `make core-png` | places the drawn blocks as the floorplan has them, checks the assembly's DRC, and draws doc/core_layout.png |
 | `make qcrit CORNER=tt` | the critical charge against tau, pattern and aged case, kept in doc/ |
 | `make snm CORNER=tt` | read SNM and write margin, 40 mismatch samples |
 | `make power-corners` | supply current and standby leakage at every corner, into doc/power_corners.csv |
@@ -341,7 +342,7 @@ SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and
 
 | Folder | Holds |
 |---|---|
-| cells/ | one SPICE subcircuit a block (habsram16.spice is written by make_habsram16.py) |
+| cells/ | one SPICE subcircuit a block (array.spice and habsram16.spice are written by make_habsram16.py) |
 | layout/ | Magic Tcl for each drawn block and the column, and the layout plot script |
 | benches/ | ngspice decks (the *_stimulus.sp files are written by habsram.stimulus) |
 | habsram/ | Python measurement code: strike pulse, ngspice runs, Qcrit bisection, offset search, setup and hold search, aging, model check, command benches of the controller, datasheet generator |
