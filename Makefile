@@ -7,6 +7,11 @@ CORNER ?= tt
 ALL_CORNERS := tt,ss_cold,ff_hot,fnsp_hot,snfp_cold
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
+# glibc backs malloc with transparent huge pages where the kernel allows it (madvise). A
+# whole-macro run holds 3.3 GiB of device data, and with huge pages its ngspice takes about a
+# third less CPU time, with the same output (design notes, "Huge pages for ngspice").
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 .PHONY: macro qcrit snm power-corners setup-hold crossings layout column-lvs column-pex wire-loads column-png core-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner

@@ -148,8 +148,8 @@ The array (layout/array.tcl) places 16 drawn columns at the cell's 4.8 um pitch,
 of the column with no mirroring. The rows' wordlines, rails and precharge_n run across the whole
 cell or block width, so they join where the columns abut. write_enable and sense_enable end
 inside each column, so the array carries both across on metal1 0.23 um wide at their column
-heights. The array is 76.8 x 83.9 um (6444 um^2 in ``signoff run signoff/array.toml``), and
-its DRC, LVS and extraction take 15 s.
+heights. The array's drawn area is 76.9 x 83.8 um (6444 um^2 in ``signoff run
+signoff/array.toml``), and its DRC, LVS and extraction take 15 s.
 
 With repeated columns, the blb of one column runs beside the bl of the next on metal2, 0.28 um
 apart over the column's 83.8 um. The extraction (C only, ``signoff extract signoff/array.toml
@@ -1056,6 +1056,34 @@ The core gained the wider output stage of the wordline drivers and the replica's
 in place of 42 half cells, and how the rise splits between them was not measured. A 1 ns step
 bound in place of ngspice's 100 ps default moved the figure to 0.628 uA (3.4%, run sb1n on a
 copy of the tree), so the bench keeps the default.
+
+Huge pages for ngspice
+----------------------
+
+A whole-macro run holds 3.3 GiB, all of it taken while the deck and the kit's models are
+expanded, before the transient starts (macro_startup at tt, resident size read every 2 s). The
+kernel here backs memory with transparent huge pages only where a program asks for them
+(``madvise``). ``make`` now exports ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which makes
+glibc's malloc ask, for every process that make starts. Only the page size of the heap
+changes, so ngspice computes the same numbers. Fewer page faults and TLB misses are the likely
+reason for the gain, which was not traced further.
+
+Each pair ran on this machine with and without the setting (``signoff sim
+signoff/habsram16.toml BENCH --corner tt``, or ngspice on the bench's own deck):
+
+======================================================  =========  =========  =======
+Run                                                     plain (s)  huge (s)   figures
+======================================================  =========  =========  =======
+macro_function on the drawn core, CPU (mf_core pair)    983.0      861.4      equal
+macro_startup's deck cut to 40 ns, wall, side by side   52.8       38.2       equal
+column_sense, two samples, CPU (cs pair, see below)     32.3       33.3       equal
+======================================================  =========  =========  =======
+
+The whole-macro runs gain 12% over a full bench, and about 15 s of it in their set-up, while
+column_sense's 1.3 GiB reads gain nothing. The column_sense pair ran on a copy of the tree
+whose read slice had only the read row's wordline driver. That variant took 2% less CPU time
+than the product's slice and moved the splits by up to 7 mV, so it was not kept. On a kernel
+without transparent huge pages the setting does nothing.
 
 CPU time of CI
 --------------

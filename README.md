@@ -19,8 +19,8 @@ length does not depend on the clock's duty cycle.
     | wl_enable  | precharge_n | write_enable| sense_enable dummy_wl| and trip gate  |
     | row_addr   |             | data[15:0]  | (reads only)         +----------------+
  +--v----------+ |   +---------v-------------v----------+
- | row_decoder | +-->| column x16: precharge, 16 cells, |
- | (hd gates)  |     | write_driver, sense_amp          |
+ | row_decoder | +-->| array, 16 columns: precharge,    |
+ | (hd gates)  |     | 16 cells, write_driver, sense_amp|
  +--+----------+     +----------------+-----------------+
     | select_n x16                    | sa_out, sa_outb
  +--v--------------+                  v
@@ -114,31 +114,91 @@ a write margin of 588 mV (473 mV before) and a cell 0.65 um shorter. The two sto
 keep the same critical charge within 0.2% (29.19 and 29.13 fC at ss_cold), and the standby
 leakage at ff_hot moved from 0.495 to 0.502 uA.
 
+## Drawn core
+
+The analog core is drawn with Magic from the kit's device generators, checked by DRC and LVS,
+and simulated as extracted (capacitance only) in every macro bench. The kit gates of the row
+decoder, the control and the output stage stay schematic, simulated from the kit's own SPICE.
+
+| Block | Layout | Size (um) | Own configuration and row | Figure (CI run of a064189) |
+|---|---|---|---|---|
+| column | layout/column.tcl | 4.8 x 83.8 | signoff/column.toml: write and read of the farthest cell | 0 errors at every corner |
+| array, 16 columns | layout/array.tcl | 76.8 x 83.8 | signoff/array.toml: column 7's farthest cell read beside falling neighbours | 0 bit errors at every corner |
+| wordline_driver, one a row | layout/wordline_driver.tcl | 9.8 x 3.85 (row pitch) | signoff/wordline_driver.toml: wl rise and fall into a row, 0.15 ns | 0.125 and 0.124 ns at ss_cold |
+| dummy_row, replica_column | layout/dummy_row.tcl, layout/replica_column.tcl | 76.8 x 3.85 and 6.4 x 71.1 with its foot | signoff/replica_timer.toml: dummy_wl to trip, 0.18 ns | 0.163 ns at ss_cold |
+
+The columns are repeated, not mirrored, so the blb of one column runs 0.28 um from the bl of the
+next on metal2 for the column's whole height. The extraction puts 8.7 fF between them, out of
+19.9 fF of wire on an inner bitline (14.5 fF on a column drawn alone). A grounded line between
+the columns does not fit in the cell's 4.8 um, so the array keeps the coupling, and its own
+bench measures it. Read under 0xFFFF, where a falling blb lies beside column 7's held-high bl,
+the split at sense_enable is 0.806 (ss_cold) to 0.893 (ff_hot) of the drawn column's alone, and
+under the harmless 0xAAAA it is 1.003 to 1.006. The falling bitline is near vss by then, so the
+split is still over 1.2 V, and no bit is lost (design notes, "Array layout and column
+pairing").
+
+![Core layout](doc/core_layout.png)
+
+`make core-png` places the blocks as the floorplan has them (drivers on the left, the dummy row
+on top, the replica column on the right) and checks the assembly's DRC, which is clean. The
+assembly covers 93.8 x 87.7 um (8226 um^2) from the drivers' left edge to the replica column's
+right and from the sense amplifiers' foot to the dummy row. It is not checked by LVS as a whole,
+since the decoder and control that join its blocks are not drawn yet.
+
+Which netlist each bench sees:
+
+| Bench | Core blocks |
+|---|---|
+| macro_function, macro_power, macro_standby, macro_startup | extracted array, wordline drivers, dummy row and replica column |
+| column_sense | the column extracted alone, with the extracted replica leaves and the schematic wordline drivers of its read slice |
+| qcrit_fresh | the column extracted alone |
+| model_check | the column extracted alone in its block decks and 16 copies of it in its whole-macro read, with the extracted replica leaves and the schematic wordline drivers |
+| cell_snm, cell_write, qcrit_aging, aging_calibration | the schematic cell |
+
+The macro benches on the extracted core against the same benches on 16 copies of the extracted
+column:
+
+| Figure | Limit | Extracted column, CI run of b7e25d8 | Extracted core, CI run of a064189 |
+|---|---|---|---|
+| read_access, clk to dout (worst, ss_cold) | 5 ns | 2.641 ns | 2.770 ns |
+| read_access at tt | | 1.598 ns | 1.622 ns |
+| function, bit errors at five corners | 0 | 0 | 0 |
+| setup_time and hold_time, bit errors and wrong-row pulses in the window | 0 | 0 | 0 |
+| supply_current at tt | 250 uA | 173.9 uA | 176.1 uA |
+| standby_leakage at ff_hot (stretch) | 1 uA | 0.502 uA | 0.650 uA |
+| startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns |
+| array_crosstalk, bit errors | 0 | | 0 |
+
+The read is 0.13 ns slower at ss_cold with the drawn replica. Its dummy wordline carries 56
+access gates and 47 fF of wire against a real row's 32 gates and 22 fF, so it rises later, and
+twelve pulling cells (six before) keep dummy_wl to trip within 10% of its budget. Standby rises
+with the wider output stage that the drawn driver needed for its 0.15 ns rise and with the
+replica's 32 drawn cells.
+
 ## Results
 
-Every bench that instantiates the column simulates the column as Magic extracts it from its
-layout (capacitance only; `make column-pex`). The periphery's sky130_fd_sc_hd gates are
-simulated from the kit's own SPICE, which has no layout behind it here, so signoff labels the
-whole-macro rows "met on the schematic" even though their 16 columns are extracted. The
-figures are from the CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) of commit
-b7e25d8, which took 33 minutes and ended SIGNOFF PASS on both configurations, with the four
-planted faults caught. doc/datasheet.md is generated from the same run (`make datasheet`), and
-the run of b2bab13 before it gave the same figures but for two block delays in their sixth
-digit.
+The macro benches simulate the drawn core as Magic extracts it (capacitance only), and the
+benches of one column take the column extracted alone ("Drawn core" above says which sees
+which). The periphery's sky130_fd_sc_hd gates are simulated from the kit's own SPICE, which has
+no layout behind it here, so signoff labels the whole-macro rows "met on the schematic" even
+though their core is extracted. The figures are from the CI run (`.ci/run` on a clean clone
+with an empty HOME, 8 cores) of commit a064189, which ended SIGNOFF PASS on all five
+configurations, with the four planted faults caught. doc/datasheet.md is generated from the
+same run (`make datasheet`).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted column, kit gates | met |
-| function: bit errors at every corner | 0 | 0 of 576 | all five | extracted column, kit gates | met |
-| read_access: clk to dout | 5 ns | 2.641 ns | ss_cold | extracted column, kit gates | met |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00777 | snfp_cold | extracted column | met |
+| function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted core, kit gates | met |
+| function: bit errors at every corner | 0 | 0 of 576 | all five | extracted core, kit gates | met |
+| read_access: clk to dout | 5 ns | 2.770 ns | ss_cold | extracted core, kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00749 | snfp_cold | extracted column | met |
 | read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 152.6 mV | fnsp_hot | schematic cell | met |
 | write_margin: mean - 3 sigma, 40 samples | 150 mV | 588.3 mV | snfp_cold | schematic cell | met |
 | qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 29.1 fC | ss_cold | extracted column | met |
 | qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.958 | snfp_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 173.9 uA | tt | extracted column, kit gates | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.502 uA | ff_hot | extracted column, kit gates | met |
-| model_access: model against a whole-macro read | 15% | 0.34% | snfp_cold | model, extracted column | met |
+| supply_current: alternating write and read, 50 MHz | 250 uA | 176.1 uA | tt | extracted core, kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.650 uA | ff_hot | extracted core, kit gates | met |
+| model_access: model against a whole-macro read | 15% | 0.55% | ss_cold | model, extracted column | met |
 | bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
 | bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.83 ns | slow Liberty | routed controller | met |
@@ -158,8 +218,8 @@ charge on the extracted column. The project's own rows all hold in the same run:
 | no_wrong_row, idle_after_power_up | 0 | 0 and 0 |
 | aging_shift_covers_drop: pull-up current drop for 60 mV at ss_cold | 10% or more | 17.9% |
 | access_over_pull_up | 1 or more | 12.8 (ff_hot) |
-| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.79 to 1.59 ns, 0, 0 |
-| read path budgets at ss_cold | see the model's table | all within 89% of their budgets |
+| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.79 to 1.68 ns, 0, 0 |
+| read path budgets at ss_cold | see the model's table | all within 84% of their budgets |
 
 The worst aged ratio comes from case 1a (one pull-up aged, its own node struck) at tau 90 ps at
 every corner: 0.960 at tt, 0.961 at ss_cold, 0.968 at ff_hot, 0.961 at fnsp_hot and 0.958 at
@@ -169,16 +229,19 @@ tau 90 ps over the corners, and the farthest cell of the extracted column 29.1 (
 the figures of `make qcrit` are in doc/qcrit_tt.csv. doc/datasheet.md plots them at every
 corner, with the ratio against the reference paper's 7%.
 
-The bitlines split by 1.38 to 1.68 V at sense_enable, and the sense offset sigma over 40
-samples is 9.5 to 11.2 mV (6.6 to 9.0 mV on the earlier cell's column in the CI run of
-eafe767), so the split is over 120 sigma at every corner. The rise of the offset sigma has not
-been traced; the sense amplifier did not change, while the bitlines are shorter and the other
-columns' loads changed with the cell.
+On the column extracted alone the bitlines split by 1.43 to 1.70 V at sense_enable, and the
+sense offset sigma over 40 samples is 9.7 to 11.3 mV (6.6 to 9.0 mV on the earlier cell's
+column in the CI run of eafe767), so the split is over 120 sigma at every corner. In the array a
+falling neighbour takes the split down to 0.81 of that at worst (array_crosstalk), which still
+leaves it over 100 sigma. The rise of the offset sigma has not been traced; the sense amplifier
+did not change, while the bitlines are shorter and the other columns' loads changed with the
+cell.
 
 The access times in CI are about 5% longer than the converged figure, because the macro
 benches keep ngspice's default truncation error to fit CI's time (design notes, "Time step of
 the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
-at ss_cold takes 2.520 ns against macro_function's 2.641 ns in the same CI run.
+at ss_cold takes 2.537 ns against macro_function's 2.770 ns in the same CI run. model_check's
+read has 16 copies of the extracted column in place of the extracted array.
 
 Two recorded sweeps outside CI predate the present cell and have not been run again on it:
 doc/power_corners.csv (`make power-corners`, supply current 142.8 to 200.0 uA and standby
