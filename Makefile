@@ -131,9 +131,13 @@ JOBS_array = 1
 JOBS_wordline_driver = 1
 JOBS_replica_timer = 2
 
+# The macro's configuration sets CI's length, so the small ones run at a lower priority and
+# take the cores that it leaves idle.
+NICE_habsram16 = 0
+
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== started signoff run signoff/$*.toml on $(or $(JOBS_$*),1) cores"
-	@signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	@nice -n $(or $(NICE_$*),10) signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml > build/signoff-$*.log 2>&1; \
 	status=$$?; \
 	echo "== signoff run signoff/$*.toml ended: $$(tail -n 1 build/signoff-$*.log) (exit $$status)"; \
 	exit $$status

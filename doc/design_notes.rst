@@ -187,10 +187,13 @@ Corner     Alone (mV)    0xFFFF        0xAAAA          Bit errors
 =========  ============  ============  ==============  ==========
 tt         1770.9        0.825         1.003           0
 ss_cold    1596.6        0.806         1.003           0
+ff_hot     1954.2        0.893         1.006           0
+fnsp_hot   1570.7        0.819         1.006           0
+snfp_cold  1591.3        0.807         1.003           0
 =========  ============  ============  ==============  ==========
 
-(runs xt_tt and xt_ss, ``signoff sim signoff/array.toml array_crosstalk --corner X``,
-extracted array and column). By sense_enable the falling bitline is near vss at both corners,
+(CI run of 600aea6, signoff/array.toml, extracted array and column; tt and ss_cold first gave
+the same in runs xt_tt and xt_ss). By sense_enable the falling bitline is near vss at both corners,
 and the held-high bitline beside a falling neighbour has drooped by about 0.3 V. That still
 leaves the sense amplifier more than 1.2 V against an offset whose sigma is 9.5 to 11.2 mV
 (column_sense), so the coupling costs no margin that a row can see.
@@ -1045,11 +1048,14 @@ Tree                                                CPU (s)   access (ns)  Bit e
 0b499d1, 16 extracted columns (run mf_before)       932.9     1.5985       0
 the extracted array, schematic drivers and replica  992.7     1.5823       0
 (run mf_array)
+a064189, the array, drivers and replica leaves all  983.0     1.6224       0
+extracted (run mf_core, alone on the machine)
 ==================================================  ========  ===========  ==========
 
-The array costs 6% a corner. The drawn drivers (each stage listed finger by finger) and the
-replica leaves (twelve pulling cells and a dummy row of 16 cells) add about 330 devices to the
-macro's 4500, and their cost is in the CI table below. A whole-macro run now holds 3.3 GiB
+The first two ran side by side, and the array cost 6% a corner there. The drawn drivers (each
+stage listed finger by finger) and the replica leaves (twelve pulling cells and a dummy row of
+16 cells) add about 330 devices to the macro's 4500. mf_core ran with no other simulation for
+most of its time, so its CPU time is not comparable with the pair's. A whole-macro run now holds 3.3 GiB
 (macro_standby at ff_hot, 3.58 GB of resident memory), against 3.1 before. With the drawn core
 macro_standby gave 0.650 uA at ff_hot (run sb_ff), against 0.502 uA in the CI run of b7e25d8.
 The core gained the wider output stage of the wordline drivers and the replica's 32 drawn cells
@@ -1101,26 +1107,29 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  =======  =======  ========
-Bench                      Budget  1087a06  b7e25d8  b2bab13  ec0936b
-=========================  ======  =======  =======  =======  ========
-macro_function             80      67.8     77.2     86.4     89
-column_sense               50      40.4     43.3     53.9     71
-model_check                15      13.4     15.8     16.7     35
-macro_startup              8       6.4      7.8      7.7      13
-setup_search, hold_search  0       0        0        0        75
-qcrit_fresh                6       5.0      5.1      8.9      \-
-qcrit_aging                3       2.2      2.4      3.9      \-
-cell_snm, cell_write       7       4.8      5.1      7.1      \-
-aging_calibration          0.1     <0.1     <0.1     <0.1     \-
-macro_power                6       4.4      5.5      5.6      \-
-macro_standby              4       3.0      3.6      3.6      \-
-bist, bist_reset, flow     4       1.4      1.6      1.8      \-
-planted faults             12      8.9      10.5     11.7     \-
-column.toml, unit tests    3       1.5      1.5      1.5      \-
-the rest, together         \-      \-       \-       \-       about 35
-whole of .ci/run           200     163.8    184.6    215.2    318
-=========================  ======  =======  =======  =======  ========
+=========================  ======  =======  =======  =======  =======  =======  ========
+Bench                      Budget  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  =======  =======  =======  ========
+macro_function             80      75.5     87.8     67.8     77.2     86.4     89
+column_sense               50      43.0     55.9     40.4     43.3     53.9     71
+model_check                15      12.6     15.9     13.4     15.8     16.7     35
+macro_startup              8       6.4      8.6      6.4      7.8      7.7      13
+setup_search, hold_search  0       0        0        0        0        0        75
+qcrit_fresh                6       5.1      4.8      5.0      5.1      8.9      \-
+qcrit_aging                3       2.6      2.3      2.2      2.4      3.9      \-
+cell_snm, cell_write       7       5.8      5.7      4.8      5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
+macro_power                6       4.8      5.9      4.4      5.5      5.6      \-
+macro_standby              4       3.5      3.8      3.0      3.6      3.6      \-
+bist, bist_reset, flow     4       1.4      1.6      1.4      1.6      1.8      \-
+planted faults             12      8.8      10.9     8.9      10.5     11.7     \-
+array.toml                 7       6.8      9.6      \-       \-       \-       \-
+wordline_driver.toml,      3       2.4      3.0      1.5      1.5      1.5      \-
+replica_timer.toml,
+column.toml, unit tests
+the rest, together         \-      \-       \-       \-       \-       \-       about 35
+whole of .ci/run           200     180.7    218.6    163.8    184.6    215.2    318
+=========================  ======  =======  =======  =======  =======  =======  ========
 
 The ec0936b column is the design review's reading of that run's folders, in the same way, which
 gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13
@@ -1186,4 +1195,35 @@ b7e25d8   2005 s      strike runs at 20 ps, model_check's placement in one sessi
                       SIGNOFF PASS on both, 184.6 CPU-minutes
 1087a06   1786 s      the datasheet and documents of b7e25d8's run; the same values.csv,
                       SIGNOFF PASS on both, 163.8 CPU-minutes
+97150ee   \-          documents only; the same values.csv, SIGNOFF PASS on both, 30.3
+                      minutes in all
+0b499d1   1879 s      documents only; the same values.csv, SIGNOFF PASS on both, 31.4
+                      minutes in all
+a064189   2347 s      the drawn core: the array, the wordline drivers and the replica
+                      leaves extracted in every macro bench, three new configurations;
+                      SIGNOFF PASS on all five, 218.6 CPU-minutes, 39.1 minutes in all
+600aea6   1919 s      glibc's huge-page malloc for every process make starts; the same
+                      values.csv as a064189, SIGNOFF PASS on all five, 180.7
+                      CPU-minutes, 32.0 minutes in all
 ========  ==========  ==============================================================
+
+With the drawn core, CI's CPU time is back within 200 minutes, but its wall time is not within
+30. Four attempts were made on it after the run of a064189, each measured before CI:
+
+1. column_sense's read slice with only the read row's wordline driver: 2% less CPU time and
+   splits moved by up to 7 mV (run cs, two samples at tt), not kept.
+2. macro_standby with a 1 ns step bound: 0.628 against 0.650 uA, not kept ("Macro benches on
+   the drawn core").
+3. glibc's huge-page malloc: 12% off a whole-macro run with the same output, kept ("Huge pages
+   for ngspice"). The CI run of 600aea6 took 32.0 minutes, 180.7 CPU-minutes, and 292 s of
+   system time against 596 s.
+4. The four small configurations run at nice 10, so that they take the cores the macro's
+   configuration leaves idle. This is measured only by the CI run that follows it.
+
+What is left is the macro's configuration itself. Its benches took 170 minutes of run time in
+the run of 600aea6 at six at once, which is 28 minutes before the planted faults add 4 at the
+end, and a whole-macro run holds 3.3 GiB, so a seventh at once would not fit the 23.5 GiB
+machine beside the array's bench. The core's devices are what cost: the drawn drivers list
+each finger, and the dummy row and replica column are full cells. Fewer of them, or a smaller
+macro stimulus, would change what the benches test, so CI's 30 minutes stays on
+signoff/pending with the run's figure.

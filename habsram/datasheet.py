@@ -25,8 +25,9 @@ AGED_CASES = ["1a", "1b", "2a"]
 
 # Netlist of each bench's figures, as the README's Results section gives them, and the labels
 # that signoff may give them in values.csv (None: not checked). signoff labels the whole-macro
-# rows schematic, because the kit gates have no layout, although all 16 columns are extracted.
-WHOLE_MACRO = ("extracted column, kit gates", {"schematic", "configured", "extracted"})
+# rows schematic, because the kit gates have no layout, although the array, the wordline
+# drivers and the replica leaves are extracted.
+WHOLE_MACRO = ("extracted core, kit gates", {"schematic", "configured", "extracted"})
 NETLISTS = {
     "macro_function": WHOLE_MACRO,
     "macro_power": WHOLE_MACRO,
@@ -659,11 +660,13 @@ def write_document(context):
     add("")
     add(
         "Each row must hold at every corner it names, and the figure is the worst of them. The "
-        "whole-macro benches simulate the 16 columns as Magic extracts them from the layout "
-        "(capacitance only) and the periphery's sky130_fd_sc_hd gates from the kit's own "
-        "SPICE, which has no layout here, so signoff labels their rows met on the schematic. "
-        "The cell benches and the aged critical charge run on the schematic cell, as the "
-        "specification asks."
+        "whole-macro benches simulate the drawn core (the array of 16 columns, the wordline "
+        "drivers and the replica timer's dummy row and replica column) as Magic extracts it "
+        "from the layout (capacitance only), and the periphery's sky130_fd_sc_hd gates from "
+        "the kit's own SPICE, which has no layout here, so signoff labels their rows met on the "
+        "schematic. The sense and fresh critical charge benches take the column extracted "
+        "alone, and the cell benches and the aged critical charge run on the schematic cell, "
+        "as the specification asks."
     )
     add("")
     header = ["Row", "Quantity", "Limit", "Figure", "Worst corner", "Netlist", "Status", "Run"]

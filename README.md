@@ -76,7 +76,7 @@ port table states 0.2 and 0.5 ns.
 The cell is a 6T cell with a storage capacitor on each node, drawn under the kit's logic rules
 at 4.8 x 3.85 um (layout/bitcell.tcl). The column places 16 cells at a 3.85 um row pitch with
 mirrored rows, and its 4.8 um width matches the precharge, write driver and sense amplifier, so
-the drawn core will tile the array at 4.8 um and put one wordline driver in each 3.85 um row.
+the array tiles the column at 4.8 um and puts one wordline driver in each 3.85 um row.
 
 | Device | W/L (um) | Why |
 |---|---|---|
@@ -106,8 +106,8 @@ The cell gave up the following for the ratio, each against the first cell:
 * Recovery from a strike just short of the critical charge: at ss_cold both nodes can sit
   near 0.6 V for over 10 ns before the cell settles, so the Qcrit search runs such a step for
   40 ns.
-* Simulation cost: 512 more devices. A whole-macro run holds 3.2 GiB against 2.9 GiB, which
-  limits how many run at once in CI.
+* Simulation cost: 512 more devices. A whole-macro run on 16 extracted columns held 3.2 GiB
+  against 2.9 GiB, which limits how many run at once in CI (3.3 GiB on the drawn core).
 
 It gained a fresh critical charge of 29 to 39 fC on the extracted column (17 to 21 fC before),
 a write margin of 588 mV (473 mV before) and a cell 0.65 um shorter. The two stored states
@@ -169,11 +169,13 @@ column:
 | startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns |
 | array_crosstalk, bit errors | 0 | | 0 |
 
-The read is 0.13 ns slower at ss_cold with the drawn replica. Its dummy wordline carries 56
+The read is 0.13 ns slower at ss_cold. At tt the array alone made it 16 ps faster and the
+drawn drivers and replica leaves 40 ps slower (design notes, "Macro benches on the drawn
+core"); how the ss_cold change splits was not traced. The drawn dummy wordline carries 56
 access gates and 47 fF of wire against a real row's 32 gates and 22 fF, so it rises later, and
 twelve pulling cells (six before) keep dummy_wl to trip within 10% of its budget. Standby rises
 with the wider output stage that the drawn driver needed for its 0.15 ns rise and with the
-replica's 32 drawn cells.
+replica's 32 drawn cells; the split between the two was not measured.
 
 ## Results
 
@@ -183,8 +185,8 @@ which). The periphery's sky130_fd_sc_hd gates are simulated from the kit's own S
 no layout behind it here, so signoff labels the whole-macro rows "met on the schematic" even
 though their core is extracted. The figures are from the CI run (`.ci/run` on a clean clone
 with an empty HOME, 8 cores) of commit a064189, which ended SIGNOFF PASS on all five
-configurations, with the four planted faults caught. doc/datasheet.md is generated from the
-same run (`make datasheet`).
+configurations, with the four planted faults caught. doc/datasheet.md is generated from the run
+of 600aea6, whose figures are the same line for line (`make datasheet`).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -252,12 +254,13 @@ aging calibration, whose 10% drop the specification places at the slow corner an
 alone). The kit's gate netlists carry no junction areas, so the periphery's junction leakage
 is missing from the standby figure.
 
-CI took 33.5 minutes on 8 cores in that run and 184.6 CPU-minutes, within the 200 that keep it
-inside CI's 120 minutes on a 2-core machine. The run of commit 1087a06, whose circuits and
-benches are the same and whose figures are equal line for line, took 29.8 minutes and 163.8
-CPU-minutes, and the run of b2bab13 38.2 minutes and 215.2. Runs of the same tree differ by 10%
-or more with the machine's load, so CI's aim of 30 minutes stays on `signoff/pending`, which CI
-prints, and the CPU table in the design notes shows where the time goes.
+CI took 32.0 minutes on 8 cores in the run of commit 600aea6 and 180.7 CPU-minutes, within the
+200 that keep it inside CI's 120 minutes on a 2-core machine but over the 30 minutes it aims at.
+That run has the same figures as the run of a064189, line for line, and the run of a064189 took
+39.1 minutes and 218.6 CPU-minutes before glibc's huge-page malloc (design notes, "Huge pages
+for ngspice"). The drawn core's devices are what the macro benches now spend their time on, so
+CI's 30 minutes stays on `signoff/pending`, which CI prints, and the CPU table in the design
+notes shows where the time goes.
 
 ![Column layout](doc/column_layout.png)
 
