@@ -1205,10 +1205,13 @@ a064189   2347 s      the drawn core: the array, the wordline drivers and the re
 600aea6   1919 s      glibc's huge-page malloc for every process make starts; the same
                       values.csv as a064189, SIGNOFF PASS on all five, 180.7
                       CPU-minutes, 32.0 minutes in all
+af1b11e   2125 s      the small configurations at nice 10; the same values.csv,
+                      SIGNOFF PASS on all five, 202.3 CPU-minutes, 35.5 minutes in all,
+                      every bench of the macro's configuration about 10% slower
 ========  ==========  ==============================================================
 
-With the drawn core, CI's CPU time is back within 200 minutes, but its wall time is not within
-30. Four attempts were made on it after the run of a064189, each measured before CI:
+With the drawn core, CI's CPU time came back within 200 minutes in one run and not in the
+next, and its wall time is not within 30. Four attempts were made on it after the run of a064189, each measured before CI:
 
 1. column_sense's read slice with only the read row's wordline driver: 2% less CPU time and
    splits moved by up to 7 mV (run cs, two samples at tt), not kept.
@@ -1218,7 +1221,11 @@ With the drawn core, CI's CPU time is back within 200 minutes, but its wall time
    for ngspice"). The CI run of 600aea6 took 32.0 minutes, 180.7 CPU-minutes, and 292 s of
    system time against 596 s.
 4. The four small configurations run at nice 10, so that they take the cores the macro's
-   configuration leaves idle. This is measured only by the CI run that follows it.
+   configuration leaves idle. The run of af1b11e took 35.5 minutes and 202.3 CPU-minutes,
+   but every bench of the macro's configuration, which runs at the normal priority, took about
+   10% more time than in the run of 600aea6 (macro_function 83.0 against 75.5 minutes of run
+   time, column_sense 49.4 against 43.0). That is the spread between runs of the same tree on
+   this machine, so the two runs show no effect of the priority either way, and it was kept.
 
 What is left is the macro's configuration itself. Its benches took 170 minutes of run time in
 the run of 600aea6 at six at once, which is 28 minutes before the planted faults add 4 at the
