@@ -257,7 +257,9 @@ is missing from the standby figure.
 CI took 32.0 minutes on 8 cores in the run of commit 600aea6 and 180.7 CPU-minutes, within the
 200 that keep it inside CI's 120 minutes on a 2-core machine but over the 30 minutes it aims at.
 The run of af1b11e, with the same figures, took 35.5 minutes and 202.3 CPU-minutes, every bench
-about 10% slower, which is the spread between runs of the same tree here.
+about 10% slower, which is the spread between runs of the same tree here, and the run of
+e6710e1 took 35.5 minutes and 203.3 CPU-minutes. Both aims stand on `signoff/pending` (ci_time
+and ci_cpu).
 That run has the same figures as the run of a064189, line for line, and the run of a064189 took
 39.1 minutes and 218.6 CPU-minutes before glibc's huge-page malloc (design notes, "Huge pages
 for ngspice"). The drawn core's devices are what the macro benches now spend their time on, so

@@ -87,6 +87,7 @@ Every row that ran is met.
 Open items, from signoff/pending:
 
 - ci_time: CI took 32.0 min on 8 cores and 180.7 CPU-minutes in the run of commit 600aea6 and 35.5 min and 202.3 CPU-minutes in the run of af1b11e, whose values.csv is the same line for line and whose every bench ran about 10% slower, with the drawn core (array, wordline drivers, replica leaves) in every macro bench, against the 30 min it aims at; the run of a064189, before glibc's huge-page malloc, took 39.1 min and 218.6 CPU-minutes, and the small configurations run at a lower priority since 600aea6, and the runs before the drawn core 29.8 to 33.5 min; the macro's configuration runs at most 6 benches at once for memory (3.3 GiB a whole-macro run), its benches take 170 minutes of run time side by side, and the planted faults 4 min at the end (design notes, CPU time of CI)
+- ci_cpu: CI took 203.3 CPU-minutes (user plus system) in the run of commit e6710e1 and 202.3 in the run of af1b11e, over the 200 that keep it within CI's 120 minutes on a 2-core machine, and 180.7 in the run of 600aea6 with the same figures; the spread between runs of the same tree here is about 10% (design notes, CPU time of CI)
 
 ## Soft errors and aging
 
