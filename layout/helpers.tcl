@@ -95,6 +95,17 @@ proc tap {kind x y} {
     mcon $x $y h
 }
 
+# Bounding box of the channels in the cell being edited, in internal units
+proc channel_extent {kind} {
+    select top cell
+    box values -100um -100um 100um 100um
+    select clear
+    select area [expr {[string match n* $kind] ? "nfet" : "pfet"}]
+    set extent [select bbox]
+    select clear
+    return $extent
+}
+
 # A kit transistor, drawn once into a cell of its own by the kit's generator and placed with
 # its channel centred on x y and turned by orient. The generator draws the gate contact on the top
 # or bottom, or none.
@@ -108,12 +119,7 @@ proc device {kind w l x y {gate none} {orient 0}} {
         set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
             [list w $w l $l guard 0 viasrc 0 viadrn 0 viagate 0 topc $top botc $bottom]]
         sky130::sky130_fd_pr__${kind}_draw $params
-        select top cell
-        box values -100um -100um 100um 100um
-        select clear
-        select area [expr {[string match n* $kind] ? "nfet" : "pfet"}]
-        set extent [select bbox]
-        select clear
+        set extent [channel_extent $kind]
         set device_centre($name) [list [expr {([lindex $extent 0] + [lindex $extent 2]) / 2}] \
             [expr {([lindex $extent 1] + [lindex $extent 3]) / 2}]]
         save $name
@@ -134,24 +140,21 @@ if {![info exists label_ports]} {
     set label_ports 1
 }
 
-proc port_label {name layer x y} {
-    global label_ports
-    if {!$label_ports} {
-        return
-    }
-    square $layer $x $y 0.2
-    label $name c $layer
-    port make
-}
-
 # A net name without a port, for probes in the extracted netlist
 proc net_label {name layer x y} {
     global label_ports
     if {!$label_ports} {
-        return
+        return 0
     }
     square $layer $x $y 0.2
     label $name c $layer
+    return 1
+}
+
+proc port_label {name layer x y} {
+    if {[net_label $name $layer $x $y]} {
+        port make
+    }
 }
 
 # Magic's full-rule DRC on a flat copy of the cell being edited, as the GDS is judged

@@ -15,12 +15,7 @@ proc fingers {kind w l nf x y} {
         set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
             [list w $w l $l nf $nf guard 0 viasrc 100 viadrn 0 viagate 0 topc 0 botc 0 min_allc 0]]
         sky130::sky130_fd_pr__${kind}_draw $params
-        select top cell
-        box values -100um -100um 100um 100um
-        select clear
-        select area [expr {[string match n* $kind] ? "nfet" : "pfet"}]
-        set extent [select bbox]
-        select clear
+        set extent [channel_extent $kind]
         set finger_centre($name) [list [expr {([lindex $extent 0] + [lindex $extent 2]) / 2}] \
             [expr {([lindex $extent 1] + [lindex $extent 3]) / 2}]]
         if {$nf > 1} {
