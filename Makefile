@@ -31,10 +31,12 @@ snm:
 	signoff sim $(CONFIG) cell_write --corner $(CORNER) --samples 40
 
 # Supply current and standby leakage at every corner; the rows hold at one corner each, so
-# CI runs these benches there alone and the full table is recorded in doc/
+# CI runs these benches there alone and the full table is recorded in doc/. Each run holds a
+# whole macro in memory, so no more run at once than in make check.
+POWER_CORNERS_JOBS ?= $(SIGNOFF_JOBS)
 power-corners:
 	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
-		--out build/signoff/power_corners
+		-j $(POWER_CORNERS_JOBS) --out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
 
 # Setup and hold searches on the whole macro, sweeps/setup_hold.toml. They took 54 CPU-minutes
@@ -131,13 +133,9 @@ JOBS_array = 1
 JOBS_wordline_driver = 1
 JOBS_replica_timer = 2
 
-# The macro's configuration sets CI's length, so the small ones run at a lower priority and
-# take the cores that it leaves idle.
-NICE_habsram16 = 0
-
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== started signoff run signoff/$*.toml on $(or $(JOBS_$*),1) cores"
-	@nice -n $(or $(NICE_$*),10) signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	@signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml > build/signoff-$*.log 2>&1; \
 	status=$$?; \
 	echo "== signoff run signoff/$*.toml ended: $$(tail -n 1 build/signoff-$*.log) (exit $$status)"; \
 	exit $$status

@@ -1091,6 +1091,40 @@ whose read slice had only the read row's wordline driver. That variant took 2% l
 than the product's slice and moved the splits by up to 7 mV, so it was not kept. On a kernel
 without transparent huge pages the setting does nothing.
 
+Memory of a kit device in ngspice
+---------------------------------
+
+A whole-macro run holds 3.58 GB for its 4905 kit devices, about 730 kB a device, and that is
+what limits the macro's configuration to six benches at once. The memory is the kit's model
+text. sky130_fd_pr__nfet_01v8 is a subcircuit that holds 48 binned model cards, and ngspice
+copies all 48 into every instance when it expands the subcircuits, although each device uses
+one. We measured it with a deck of 100 and one of 400 nfet_01v8 at 0.84/0.15 µm, each in an
+operating point (``/usr/bin/time``, peak resident size):
+
+============================================  =============  ===============  ==========
+Subcircuit                                    100 devices    400 devices      a device
+============================================  =============  ===============  ==========
+the kit's, 48 model cards                     98.9 MB        331.9 MB         777 kB
+a local copy with only the card that fits     24.7 MB        39.4 MB          49 kB
+============================================  =============  ===============  ==========
+
+Both gave the same drain voltages, and the one-card copy expanded in 0.46 s against 0.85 s.
+The copy was a measurement only: the benches use the kit's models as signoff's header includes
+them. The order of w and l on the instance line, an explicit nf or mult, and ngspice's
+compatibility modes did not prune the cards (hs and hsa 642 MB for 800 devices, no mode
+822 MB). The whole macro's deck expands to 765,705 lines, and its resident size reaches
+3.49 GB eight seconds into the set-up and stays flat through the transient. With
+``glibc.malloc.mmap_threshold=4096``, which returns freed blocks to the kernel at once, it is
+the same, so the cards stay referenced and are not waiting to be freed. column_sense's read
+slice expands to 322,757 lines and holds 1.52 GB. ngspice's own timers give it 4.6 s of
+subcircuit expansion, 1.7 s of parsing and 6.5 s of analysis at tt, in 10.5 s of user time
+(``rusage all`` on sample 1's read deck).
+
+The transient never reads that text again, so the cost is memory and set-up time, not
+evaluation. Set-up is about 24 s of a whole-macro run (16.6 s of expansion and 6.9 s of
+parsing at tt) and 6 s of each of column_sense's 200 reads, about 28 of the macro
+configuration's 170 minutes of run time in CI.
+
 CPU time of CI
 --------------
 

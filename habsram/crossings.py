@@ -33,8 +33,8 @@ ONE_CORNER = {
     "aging_shift_covers_drop": (
         "The 60 mV aging shift is calibrated to a 10% pull-up current drop at the slow corner "
         "and 1.62 V, where the specification places it. At a higher supply the same shift is a "
-        "smaller share of the overdrive, so a drop below 10% at other crossings is expected and "
-        "does not shrink the shift that the aged benches apply."
+        "smaller share of the overdrive, so the drop may fall below 10% at other crossings, "
+        "which does not shrink the shift that the aged benches apply."
     ),
 }
 
@@ -118,10 +118,10 @@ def write_doc(tables, netlists, source):
         "Each block's shortest bench was run once at the crossings of process, temperature and",
         "supply that the specification's ranges allow beyond the five locked corners. The process",
         "section and the res and cap setting are those of the nearest locked corner. The macro has",
-        "no kit resistor or capacitor, so passives against transistors means the column's",
-        "extracted wire capacitance against each transistor corner. Those are plain capacitors",
-        "from one extraction, which the kit's res and cap setting does not move, so every",
-        "crossing simulates the same wire against its own transistors. fnsp is the kit's sf",
+        "no kit resistor or capacitor, so passives against transistors means the extracted wire",
+        "capacitance of the drawn blocks against each transistor corner. Those are plain",
+        "capacitors from one extraction, which the kit's res and cap setting does not move, so",
+        "every crossing simulates the same wire against its own transistors. fnsp is the kit's sf",
         "section and snfp its fs section, whose parameters are the reverse of their labels.",
         "",
         "Runs: ``make crossings`` (``python3 -m habsram.crossings``, which may run the crossings",
@@ -129,9 +129,11 @@ def write_doc(tables, netlists, source):
         f"Netlists as signoff labels them: {netlists}. A cell holds the worst figure over the",
         "bench's runs and signoff's verdict on the row's limit. The limits apply at the locked",
         "corners, so a miss here is a finding, not a failed row.",
-        "Every bench that instantiates the column simulates it extracted. signoff calls the",
-        "macro_startup rows met on the schematic because the kit's sky130_fd_sc_hd gates in the",
-        "periphery are simulated from the kit's own SPICE, which has no layout behind it here.",
+        "Every bench that instantiates the column simulates it extracted, and macro_startup",
+        "simulates the drawn core (the array, the wordline drivers and the replica timer's two",
+        "leaves) extracted. signoff calls the macro_startup rows met on the schematic because the",
+        "kit's sky130_fd_sc_hd gates in the periphery are simulated from the kit's own SPICE,",
+        "which has no layout behind it here.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
