@@ -66,10 +66,13 @@ input group's setup and hold for either data edge on the whole macro. An input c
 captured only when the access is correct: the right word written, the right dout, and no other
 wordline above 10% of vdd. The searches take about 54 CPU-minutes over the five corners, so
 they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration.
-doc/setup_hold.csv holds their last run, `make setup-hold` at commit b882210 on the extracted
-column of the present cell: a worst setup of -0.019 ns (ff_hot, so an input may still arrive
-just after the edge) and a worst hold of 0.325 ns (ss_cold), found to 0.12 ns, from which the
-port table states 0.2 and 0.5 ns.
+doc/setup_hold.csv holds their last run, `make setup-hold SETUP_HOLD_JOBS=3` on the circuits
+and benches of commit f85adec, with the drawn core extracted: a worst setup of -0.019 ns
+(ff_hot, so an input may still arrive just after the edge) and a worst hold of 0.325 ns
+(ss_cold), found to 0.12 ns, from which the port table states 0.2 and 0.5 ns. The run took
+22 minutes and 55.7 CPU-minutes. Its figures are the pin offsets of the trial edges that
+passed, and they equal those of the run on the extracted column at commit b882210 within 1 fs,
+so no search ended on another trial with the drawn core.
 
 ## Bitcell
 
@@ -245,14 +248,16 @@ the macro benches"). model_check runs at a tight truncation error, and its whole
 at ss_cold takes 2.537 ns against macro_function's 2.770 ns in the same CI run. model_check's
 read has 16 copies of the extracted column in place of the extracted array.
 
-Two recorded sweeps outside CI predate the present cell and have not been run again on it:
-doc/power_corners.csv (`make power-corners`, supply current 142.8 to 200.0 uA and standby
-leakage 0.014 to 0.49 uA over the corners on the first cell, before the output latch change)
-and doc/crossings.rst (`make crossings`, each block's shortest bench at the temperature and
-supply crossings beyond the five corners, on the first cell, where every row held except the
-aging calibration, whose 10% drop the specification places at the slow corner and 1.62 V
-alone). The kit's gate netlists carry no junction areas, so the periphery's junction leakage
-is missing from the standby figure.
+Two recorded sweeps outside CI were run again on the circuits and benches of commit f85adec,
+with the drawn core extracted in their whole-macro benches. doc/power_corners.csv (`make
+power-corners POWER_CORNERS_JOBS=3`, 18 minutes and 50 CPU-minutes) gives a supply current of
+150.2 (ss_cold) to 212.1 uA (ff_hot) and a standby leakage of 0.014 (ss_cold) to 0.650 uA
+(ff_hot). doc/crossings.rst (`make crossings`, run as seven `--crossing` runs, four and then
+three side by side, 54 CPU-minutes in all) runs each block's shortest bench at the temperature
+and supply crossings beyond the five corners, and every row holds at every crossing. The aging calibration, whose
+10% drop the specification places at the slow corner and 1.62 V alone, gives 10.9 to 19.7%
+there, where the first cell's column missed it at two crossings. The kit's gate netlists carry
+no junction areas, so the periphery's junction leakage is missing from the standby figure.
 
 CI took 32.0 minutes on 8 cores in the run of commit 600aea6 and 180.7 CPU-minutes, within the
 200 that keep it inside CI's 120 minutes on a 2-core machine but over the 30 minutes it aims at.
