@@ -1141,29 +1141,29 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  =======  =======  =======  =======  ========
-Bench                      Budget  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
-=========================  ======  =======  =======  =======  =======  =======  ========
-macro_function             80      75.5     87.8     67.8     77.2     86.4     89
-column_sense               50      43.0     55.9     40.4     43.3     53.9     71
-model_check                15      12.6     15.9     13.4     15.8     16.7     35
-macro_startup              8       6.4      8.6      6.4      7.8      7.7      13
-setup_search, hold_search  0       0        0        0        0        0        75
-qcrit_fresh                6       5.1      4.8      5.0      5.1      8.9      \-
-qcrit_aging                3       2.6      2.3      2.2      2.4      3.9      \-
-cell_snm, cell_write       7       5.8      5.7      4.8      5.1      7.1      \-
-aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
-macro_power                6       4.8      5.9      4.4      5.5      5.6      \-
-macro_standby              4       3.5      3.8      3.0      3.6      3.6      \-
-bist, bist_reset, flow     4       1.4      1.6      1.4      1.6      1.8      \-
-planted faults             12      8.8      10.9     8.9      10.5     11.7     \-
-array.toml                 7       6.8      9.6      \-       \-       \-       \-
-wordline_driver.toml,      3       2.4      3.0      1.5      1.5      1.5      \-
+=========================  ======  =======  =======  =======  =======  =======  =======  ========
+Bench                      Budget  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  =======  =======  =======  =======  ========
+macro_function             80      91.2     75.5     87.8     67.8     77.2     86.4     89
+column_sense               50      51.8     43.0     55.9     40.4     43.3     53.9     71
+model_check                15      14.8     12.6     15.9     13.4     15.8     16.7     35
+macro_startup              8       8.3      6.4      8.6      6.4      7.8      7.7      13
+setup_search, hold_search  0       0        0        0        0        0        0        75
+qcrit_fresh                6       5.3      5.1      4.8      5.0      5.1      8.9      \-
+qcrit_aging                3       2.7      2.6      2.3      2.2      2.4      3.9      \-
+cell_snm, cell_write       7       6.3      5.8      5.7      4.8      5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
+macro_power                6       5.8      4.8      5.9      4.4      5.5      5.6      \-
+macro_standby              4       3.9      3.5      3.8      3.0      3.6      3.6      \-
+bist, bist_reset, flow     4       1.9      1.4      1.6      1.4      1.6      1.8      \-
+planted faults             12      11.4     8.8      10.9     8.9      10.5     11.7     \-
+array.toml                 7       8.9      6.8      9.6      \-       \-       \-       \-
+wordline_driver.toml,      3       2.6      2.4      3.0      1.5      1.5      1.5      \-
 replica_timer.toml,
 column.toml, unit tests
-the rest, together         \-      \-       \-       \-       \-       \-       about 35
-whole of .ci/run           200     180.7    218.6    163.8    184.6    215.2    318
-=========================  ======  =======  =======  =======  =======  =======  ========
+the rest, together         \-      \-       \-       \-       \-       \-       \-       about 35
+whole of .ci/run           200     217.4    180.7    218.6    163.8    184.6    215.2    318
+=========================  ======  =======  =======  =======  =======  =======  =======  ========
 
 The ec0936b column is the design review's reading of that run's folders, in the same way, which
 gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13
@@ -1242,10 +1242,15 @@ a064189   2347 s      the drawn core: the array, the wordline drivers and the re
 af1b11e   2125 s      the small configurations at nice 10; the same values.csv,
                       SIGNOFF PASS on all five, 202.3 CPU-minutes, 35.5 minutes in all,
                       every bench of the macro's configuration about 10% slower
+e6710e1   2126 s      documents only; the same values.csv, SIGNOFF PASS on all five,
+                      203.3 CPU-minutes, 35.5 minutes in all
+15fcfdf   2313 s      the small configurations at normal priority again, documents;
+                      the same values.csv, SIGNOFF PASS on all five, 217.4
+                      CPU-minutes, 38.6 minutes in all
 ========  ==========  ==============================================================
 
-With the drawn core, CI's CPU time came back within 200 minutes in one run and not in the
-next, and its wall time is not within 30. Four attempts were made on it after the run of a064189, each measured before CI:
+With the drawn core, CI's CPU time came within 200 minutes in one run of five, and its wall
+time in none. Six attempts were made on it after the run of a064189, each measured before CI:
 
 1. column_sense's read slice with only the read row's wordline driver: 2% less CPU time and
    splits moved by up to 7 mV (run cs, two samples at tt), not kept.
@@ -1254,17 +1259,26 @@ next, and its wall time is not within 30. Four attempts were made on it after th
 3. glibc's huge-page malloc: 12% off a whole-macro run with the same output, kept ("Huge pages
    for ngspice"). The CI run of 600aea6 took 32.0 minutes, 180.7 CPU-minutes, and 292 s of
    system time against 596 s.
-4. The four small configurations run at nice 10, so that they take the cores the macro's
-   configuration leaves idle. The run of af1b11e took 35.5 minutes and 202.3 CPU-minutes,
-   but every bench of the macro's configuration, which runs at the normal priority, took about
-   10% more time than in the run of 600aea6 (macro_function 83.0 against 75.5 minutes of run
-   time, column_sense 49.4 against 43.0). That is the spread between runs of the same tree on
-   this machine, so the two runs show no effect of the priority either way, and it was kept.
+4. The four small configurations at nice 10, so that they take the cores the macro's
+   configuration leaves idle. The runs of af1b11e and e6710e1 took 35.5 minutes each, and 202.3
+   and 203.3 CPU-minutes.
+5. Gear integration on macro_function, its deck cut to 300 ns at tt (ngspice on the deck of
+   the run folder, ``rusage all``): 2361 time points (479 rejected) and 11,462 iterations in
+   233 s of user time, against 1668 (261 rejected), 8641 and 177 s with the trapezoidal rule.
+   Not kept.
+6. The small configurations at normal priority again, to see whether the priority had slowed
+   the macro's benches. The run of 15fcfdf took 38.6 minutes and 217.4 CPU-minutes, with
+   macro_function at 91.2 minutes of run time against 75.5 at 600aea6 and 83.0 at af1b11e. So
+   the priority is not what moved the runs. The same tree, benches and figures cost 181 to 217
+   CPU-minutes on this machine from run to run, and the priority setting was dropped as having
+   no measured effect.
 
-What is left is the macro's configuration itself. Its benches took 170 minutes of run time in
-the run of 600aea6 at six at once, which is 28 minutes before the planted faults add 4 at the
-end, and a whole-macro run holds 3.3 GiB, so a seventh at once would not fit the 23.5 GiB
-machine beside the array's bench. The core's devices are what cost: the drawn drivers list
-each finger, and the dummy row and replica column are full cells. Fewer of them, or a smaller
-macro stimulus, would change what the benches test, so CI's 30 minutes stays on
-signoff/pending with the run's figure.
+What is left is the macro's configuration itself, and its floor follows from memory. A
+whole-macro run holds 3.58 GB, nearly all of it the kit's model text ("Memory of a kit device
+in ngspice"), so six run at once on the 23.5 GiB machine and a seventh would not fit beside
+the array's bench. The configuration's benches took 170 minutes of run time at 600aea6 and 192
+at 15fcfdf, which at six at once is 28 and 32 minutes, and the planted faults add 4 to 5 more
+at the end. Even with the faults' tail cut to one round of macro_startup (1.3 minutes), the
+fastest run measured would end near 30 minutes. Fewer corners, samples or stimulus cycles
+would change what the locked rows test, so CI's 30 minutes and 200 CPU-minutes stay on
+signoff/pending with the runs' figures.

@@ -188,8 +188,8 @@ which). The periphery's sky130_fd_sc_hd gates are simulated from the kit's own S
 no layout behind it here, so signoff labels the whole-macro rows "met on the schematic" even
 though their core is extracted. The figures are from the CI run (`.ci/run` on a clean clone
 with an empty HOME, 8 cores) of commit a064189, which ended SIGNOFF PASS on all five
-configurations, with the four planted faults caught. doc/datasheet.md is generated from the run
-of 600aea6, whose figures are the same line for line (`make datasheet`).
+configurations, with the five planted faults caught. doc/datasheet.md is generated from the run
+of 15fcfdf, whose figures are the same line for line (`make datasheet`).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -259,17 +259,15 @@ and supply crossings beyond the five corners, and every row holds at every cross
 there, where the first cell's column missed it at two crossings. The kit's gate netlists carry
 no junction areas, so the periphery's junction leakage is missing from the standby figure.
 
-CI took 32.0 minutes on 8 cores in the run of commit 600aea6 and 180.7 CPU-minutes, within the
-200 that keep it inside CI's 120 minutes on a 2-core machine but over the 30 minutes it aims at.
-The run of af1b11e, with the same figures, took 35.5 minutes and 202.3 CPU-minutes, every bench
-about 10% slower, which is the spread between runs of the same tree here, and the run of
-e6710e1 took 35.5 minutes and 203.3 CPU-minutes. Both aims stand on `signoff/pending` (ci_time
-and ci_cpu).
-That run has the same figures as the run of a064189, line for line, and the run of a064189 took
-39.1 minutes and 218.6 CPU-minutes before glibc's huge-page malloc (design notes, "Huge pages
-for ngspice"). The drawn core's devices are what the macro benches now spend their time on, so
-CI's 30 minutes stays on `signoff/pending`, which CI prints, and the CPU table in the design
-notes shows where the time goes.
+CI's time is over both of its aims, and both stand on `signoff/pending` (ci_time and ci_cpu),
+which CI prints. Four runs of the same circuits and benches, with the same values.csv line for
+line, took 32.0 minutes and 180.7 CPU-minutes (commit 600aea6), 35.5 minutes and 202.3 and
+203.3 CPU-minutes (af1b11e, e6710e1), and 38.6 minutes and 217.4 CPU-minutes (15fcfdf), on 8
+cores. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets the
+length. A whole-macro run holds 3.58 GB, nearly all of it the kit's model text, because ngspice
+copies all 48 binned model cards of a kit transistor into every instance, so only six such runs
+fit in memory at once (design notes, "Memory of a kit device in ngspice"). The CPU table in the
+design notes shows where the time goes and the attempts made on it.
 
 ![Column layout](doc/column_layout.png)
 
