@@ -56,11 +56,11 @@ xload15 clk dout15 0 0 vdd_bench vdd_bench load_q15 sky130_fd_sc_hd__dfxtp_1
 cload15 dout15 0 10f
 
 * cycle flop set
-* The flop's slave latch starts set (a_1108_47# high, a_1283_21# low, Q high with RESET_B high).
+* The flop's slave latch starts set (a_1108_47 high, a_1283_21 low, Q high with RESET_B high).
 * Its output is held low for the operating point only, so the rest of the macro starts idle and
 * precharged, and the transient begins with active rising. The clear must then come from one
 * replica cycle through trip, done and done_n.
-.ic v(xdut.xcontrol.xcycle.a_1108_47#)={vdd} v(xdut.xcontrol.xcycle.a_1283_21#)=0 v(xdut.xcontrol.active)=0
+.ic v(xdut.xcontrol.xcycle.a_1108_47)={vdd} v(xdut.xcontrol.xcycle.a_1283_21)=0 v(xdut.xcontrol.active)=0
 
 * Device bypass skips re-evaluating devices whose terminals have not moved. At tt it moved
 * clear_ns from 0.9646 to 0.9617 ns and access_ns from 1.7663 to 1.766 ns (design notes).
