@@ -73,8 +73,10 @@ def top():
         "* about |Vtp| during writes, so each side sets the latch only in a read's sensing window",
         "* and when its own sense output has fallen (set = not sense_enable_n and not sa_outb).",
         "* sense_enable_n comes from control; nor2_2 gives set and reset a faster rising edge.",
-        "* dout is driven from latch_n, so a rising dout waits on one nor2_1 of the latch, not",
+        "* dout is driven from latch_n, so a rising dout waits on one gate of the latch, not",
         "* two: from latch through a buf_2 it took 0.545 ns from the sense output at ss_cold.",
+        "* latch_n is a nor2_4 because its rise into the output inverter is the slow stage of a",
+        "* falling dout: with a nor2_1 it took 0.31 ns at ss_cold on the extracted kit gates.",
     ]
     for bit in range(BITS):
         lines += [
@@ -82,7 +84,7 @@ def top():
             f"xreset{bit} sense_enable_n sa_out{bit} vss vss vdd vdd reset{bit}"
             " sky130_fd_sc_hd__nor2_2",
             f"xlatch{bit} reset{bit} latch_n{bit} vss vss vdd vdd latch{bit} sky130_fd_sc_hd__nor2_1",
-            f"xlatch_n{bit} set{bit} latch{bit} vss vss vdd vdd latch_n{bit} sky130_fd_sc_hd__nor2_1",
+            f"xlatch_n{bit} set{bit} latch{bit} vss vss vdd vdd latch_n{bit} sky130_fd_sc_hd__nor2_4",
             f"xout{bit} latch_n{bit} vss vss vdd vdd dout{bit} sky130_fd_sc_hd__inv_2",
         ]
     lines += [".ends habsram16", ""]

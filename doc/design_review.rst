@@ -59,7 +59,7 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
        own edge.
      - macro_function, tests/test_function.py (missing read, wrong bit, slow read);
        macro_startup reads the same way, and the planted fault fault_missing_read, which
-       leaves reads without sense_enable, must fail its row startup_bit_errors
+       leaves reads without sense_enable, must fail its row startup_bit_errors_tt
    * - F5
      - With sense_enable low a sense output follows a written bitline down to about
        ``|Vtp|``, near the threshold of an output latch fed directly.
@@ -221,7 +221,7 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
        no further wordline pulse, and a correct write and read of 0xAAAA and 0x5555 at two
        addresses. The planted circuit fault fault_missing_read aims at its bit-error row.
      - macro_startup at five corners (rows startup_clears, startup_no_extra_pulse,
-       startup_bit_errors); fault_missing_read
+       startup_bit_errors); fault_missing_read on startup_bit_errors_tt
    * - C1
      - .ci/run checked for ngspice and signoff and stopped, and installed nothing.
      - major

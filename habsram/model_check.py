@@ -543,16 +543,6 @@ def per_state_qcrit(header, vdd, folder, column_path, pool):
             for state, strike in strikes.items()}
 
 
-def without_kit_gates(column_path, folder):
-    """A copy of the listed netlist without its kit gates."""
-    text = re.sub(r"^\.subckt sky130_fd_sc_hd__.*?^\.ends\b.*?$", "", netlist.read(column_path),
-                  flags=re.M | re.S | re.I)
-    path = os.path.join(folder, "listed_without_kit_gates.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
 def run(header, column_path, folder, vdd, corner, jobs=JOBS):
     """Every figure of the bench.
 
@@ -560,28 +550,18 @@ def run(header, column_path, folder, vdd, corner, jobs=JOBS):
     bench, so they run one at a time; the two Qcrit searches on one column are small and run
     beside them.
     """
-    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                       "spice", "sky130_fd_sc_hd.spice")
-    library = setup_hold.Library(column_path, kit, os.path.join(ROOT, "cells"), folder,
-                                 BENCH_CELLS)
-    # The block decks take the kit gates from the kit's SPICE, the macro read from the listed
-    # netlist, which extracts them from their layouts.
-    block_library = setup_hold.Library(without_kit_gates(column_path, folder), kit,
-                                       os.path.join(ROOT, "cells"),
-                                       os.path.join(folder, "blocks"), BENCH_CELLS)
+    library = setup_hold.Library(column_path, os.path.join(ROOT, "cells"), folder, BENCH_CELLS)
     macro_path = os.path.join(ROOT, "cells", "habsram16.spice")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         qcrit_runs = per_state_qcrit(header, vdd, folder, column_path, pool)
 
-        row = row_figures(simulate(row_deck(header, block_library, macro_path), folder, "row"),
-                          vdd)
-        timer = timer_figures(simulate(timer_deck(header, block_library, macro_path), folder,
+        row = row_figures(simulate(row_deck(header, library, macro_path), folder, "row"), vdd)
+        timer = timer_figures(simulate(timer_deck(header, library, macro_path), folder,
                                        "timer"), vdd)
         target = (row["clk_to_dummy_wordline_ns"] + timer["wordline_to_trip_ns"]
                   + timer["trip_to_sense_enable_ns"] - row["clk_to_wordline_ns"]) * NANO
-        placed, sense, edges = place_sense(header, block_library, macro_path, folder, vdd,
-                                           target)
+        placed, sense, edges = place_sense(header, library, macro_path, folder, vdd, target)
         macro = macro_access(header, library, folder, vdd)
         qcrit_figures = {state: future.result() for state, future in qcrit_runs.items()}
 
@@ -621,7 +601,6 @@ def main(argv=None):
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
-        os.environ["PDK_ROOT"]
     except KeyError as exc:
         print(f"model_check: {exc.args[0]} is not set", file=sys.stderr)
         return 2

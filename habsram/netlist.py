@@ -118,17 +118,24 @@ def read(path):
     return text
 
 
-def kit_cells(names, library_path):
-    """The named subcircuits of a kit cell library, because the whole library takes seconds to parse."""
-    try:
-        with open(library_path) as handle:
-            text = handle.read()
-    except OSError as exc:
-        raise NetError(f"{library_path}: {exc}") from exc
-    parts = []
+JUNCTION_KEYS = {"ad", "as", "pd", "ps"}
+
+
+def require_listed(cells, names, path):
+    """Fail unless each named kit cell is in the listed netlist with junction areas on every device.
+
+    The kit's own SPICE of sky130_fd_sc_hd gives its devices no ad, as, pd or ps and its nets no
+    wire, so a gate taken from it switches faster than its layout. The benches take every kit
+    gate from its extracted layout, which signoff gives for a cell listed with parasitics = "c".
+    """
     for name in sorted(names):
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise NetError(f"{library_path}: no .subckt {name}")
-        parts.append(match.group(0))
-    return "\n".join(parts) + "\n"
+        if name not in cells:
+            raise NetError(f"{path}: kit cell {name} is not in the listed netlist")
+        for line in cells[name][1]:
+            words = line.lower().split()
+            if not any(word.startswith("sky130_fd_pr__") for word in words):
+                continue
+            keys = {word.split("=")[0] for word in words if "=" in word}
+            if not JUNCTION_KEYS <= keys:
+                raise NetError(f"{path}: device {words[0]} of kit cell {name} has no junction "
+                               "areas, so the cell is not from its extracted layout")

@@ -98,37 +98,31 @@ def check_column(text, path):
                          f"expected {' '.join(COLUMN_PORTS)}")
 
 
-def standard_cell_text(names):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    return netlist.kit_cells(names, os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                                                 "spice", "sky130_fd_sc_hd.spice"))
-
-
 class Library:
-    """The listed column and the slice's other blocks and kit cells, written once a sample."""
+    """The listed netlist and the slice's other blocks from cells/, written once a sample."""
 
     def __init__(self, netlist_path, folder):
         text = netlist.read(netlist_path)
         check_column(text, netlist_path)
-        defined = set(netlist.subcircuits(text))
+        listed = netlist.subcircuits(text)
         blocks = []
         for block in BLOCKS:
-            if block not in defined:
+            if block not in listed:
                 with open(os.path.join(ROOT, "cells", f"{block}.spice")) as source:
                     blocks.append(source.read())
         used = {name.lower() for name in STANDARD_CELL.findall(
             "\n".join(blocks + slice_lines() + column_lines()))}
-        kit = standard_cell_text(used - defined)
+        try:
+            netlist.require_listed(listed, used, netlist_path)
+        except netlist.NetError as exc:
+            raise BenchError(str(exc)) from exc
 
         self.path = os.path.join(folder, "slice_cells.spice")
         with open(self.path, "w") as handle:
-            handle.write("* slice blocks and kit cells that the listed netlist lacks\n")
-            handle.write(kit)
+            handle.write("* slice blocks that the listed netlist lacks\n")
             handle.write("\n".join(blocks) + "\n")
         self.includes = [f".include {netlist_path}", f".include {self.path}"]
-        self.text = text + "\n" + kit + "\n".join(blocks)
+        self.text = text + "\n" + "\n".join(blocks)
         self.cells = netlist.subcircuits(self.text)
         self.devices = trial_devices(self.cells)
         self.state = trial_nets(self.cells)
@@ -254,7 +248,7 @@ def column_lines():
         "xset sense_enable_n sa_outb 0 0 vdd vdd set sky130_fd_sc_hd__nor2_2",
         "xreset sense_enable_n sa_out 0 0 vdd vdd reset sky130_fd_sc_hd__nor2_2",
         "xlatch reset latch_n 0 0 vdd vdd latch sky130_fd_sc_hd__nor2_1",
-        "xlatch_n set latch 0 0 vdd vdd latch_n sky130_fd_sc_hd__nor2_1",
+        "xlatch_n set latch 0 0 vdd vdd latch_n sky130_fd_sc_hd__nor2_4",
     ]
 
 

@@ -429,27 +429,27 @@ def bench_lines(plan):
 
 
 class Library:
-    """The listed column, the other blocks from cells/ and the kit cells they use."""
+    """The listed netlist (column, replica leaves, kit cells) and the other blocks from cells/."""
 
-    def __init__(self, column_path, kit_path, cells_folder, folder, extra_lines=()):
+    def __init__(self, column_path, cells_folder, folder, extra_lines=()):
         self.column_path = column_path
         text = netlist.read(column_path)
-        defined = set(netlist.subcircuits(text))
-        if "column" not in defined:
+        cells = netlist.subcircuits(text)
+        if "column" not in cells:
             raise BenchError(f"{column_path}: no .subckt column")
         self.nets = cell_nets(text)
         blocks = []
         for block in BLOCKS:
-            if block not in defined:
+            if block not in cells:
                 with open(os.path.join(cells_folder, f"{block}.spice")) as source:
                     blocks.append(source.read())
         used = {name.lower() for name in STANDARD_CELL.findall(
             "\n".join(blocks + bench_lines(Plan()) + list(extra_lines)))}
+        netlist.require_listed(cells, used, column_path)
         os.makedirs(folder, exist_ok=True)
         self.path = os.path.join(folder, "macro_cells.spice")
         with open(self.path, "w") as handle:
-            handle.write("* macro blocks and kit cells that the listed netlist lacks\n")
-            handle.write(netlist.kit_cells(used - defined, kit_path))
+            handle.write("* macro blocks that the listed netlist lacks\n")
             handle.write("\n".join(blocks) + "\n")
 
 
@@ -651,8 +651,6 @@ def main(argv=None):
         column_path = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                           "spice", "sky130_fd_sc_hd.spice")
     except KeyError as exc:
         print(f"setup_hold: {exc.args[0]} is not set", file=sys.stderr)
         return 2
@@ -661,7 +659,7 @@ def main(argv=None):
         return 1
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
-        library = Library(column_path, kit, os.path.join(root, "cells"), folder)
+        library = Library(column_path, os.path.join(root, "cells"), folder)
         bench = Bench(header, library, vdd, folder, kind)
         found = search(bench, searches_of(kind))
         values = figures(bench.measured, found, kind)

@@ -55,17 +55,28 @@ def test_garbled_netlist_fails():
         netlist.subcircuits(".subckt column bl blb\nr1 bl blb 1k\n")
 
 
-def test_kit_cells_takes_only_the_named_cells(tmp_path):
-    library = tmp_path / "cells.spice"
-    library.write_text(".subckt nand a b y\nm1 y a 0 0 n\n.ends\n.subckt inv a y\nm1 y a 0 0 n\n.ends\n")
-    text = netlist.kit_cells({"inv"}, str(library))
-    assert ".subckt inv" in text and "nand" not in text
+LISTED = """\
+.subckt inv a vgnd vnb vpb vpwr y
+X0 y a vgnd vnb sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.17 ps=1.82 w=0.65 l=0.15
+X1 y a vpwr vpb sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+Cw0 a y 8.9e-17
+.ends
+.subckt nand a b vgnd vnb vpb vpwr y
+X0 y a n1 vnb sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 n1 b vgnd vnb sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.17 ps=1.82 w=0.65 l=0.15
+.ends
+"""
 
 
-def test_kit_cells_fails_on_a_missing_cell(tmp_path):
-    library = tmp_path / "cells.spice"
-    library.write_text(".subckt inv a y\nm1 y a 0 0 n\n.ends\n")
-    with pytest.raises(netlist.NetError):
-        netlist.kit_cells({"nor2"}, str(library))
-    with pytest.raises(netlist.NetError):
-        netlist.kit_cells({"inv"}, str(tmp_path / "none.spice"))
+def test_listed_kit_cells_with_junction_areas_pass():
+    netlist.require_listed(netlist.subcircuits(LISTED), {"inv"}, "listed.spice")
+
+
+def test_kit_cell_missing_from_the_listed_netlist_fails():
+    with pytest.raises(netlist.NetError, match="kit cell nor2 is not in the listed netlist"):
+        netlist.require_listed(netlist.subcircuits(LISTED), {"inv", "nor2"}, "listed.spice")
+
+
+def test_kit_cell_device_without_junction_areas_fails():
+    with pytest.raises(netlist.NetError, match="device x0 of kit cell nand has no junction"):
+        netlist.require_listed(netlist.subcircuits(LISTED), {"inv", "nand"}, "listed.spice")

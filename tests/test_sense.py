@@ -106,14 +106,42 @@ def test_another_sample_is_refused():
 
 
 # Netlist
+SLICE_KIT_CELLS = ["buf_2", "buf_6", "buf_8", "clkbuf_16", "clkinv_8", "dfrtp_1", "dfxtp_1",
+                   "dfxtp_2", "inv_1", "inv_2", "inv_6", "nand2_4", "nand3_1", "nor2_1", "nor2_2",
+                   "nor2_4", "nor3_2", "o21ai_2"]
+
+
+def kit_cells_with_areas():
+    """The slice's kit cells as the kit's SPICE gives them, with junction areas typed onto each
+    device, standing in for the extracted cells that signoff lists beside the column."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must be set for the kit's cells"
+    with open(os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                           "sky130_fd_sc_hd.spice")) as handle:
+        text = handle.read()
+    parts = []
+    for name in SLICE_KIT_CELLS:
+        match = re.search(rf"^\.subckt sky130_fd_sc_hd__{name} .*?^\.ends", text, re.M | re.S)
+        parts.append(re.sub(r"^(X\S+ .* sky130_fd_pr__\S+ .*)$", r"\1 ad=0.1 as=0.1 pd=1 ps=1",
+                            match.group(0), flags=re.M))
+    return "\n".join(parts) + "\n"
+
+
+def listed(folder, column_text):
+    """A listed netlist: the column and the kit cells with their junction areas."""
+    path = os.path.join(folder, "listed.spice")
+    with open(path, "w") as handle:
+        handle.write(column_text + "\n" + kit_cells_with_areas())
+    return path
+
+
 def schematic_column(folder):
     parts = ["bitcell_half", "bitcell", "precharge", "sense_amp", "write_driver", "column"]
-    path = os.path.join(folder, "column.spice")
-    with open(path, "w") as handle:
-        for part in parts:
-            with open(os.path.join(ROOT, "cells", f"{part}.spice")) as source:
-                handle.write(source.read() + "\n")
-    return path
+    text = ""
+    for part in parts:
+        with open(os.path.join(ROOT, "cells", f"{part}.spice")) as source:
+            text += source.read() + "\n"
+    return listed(folder, text)
 
 
 def test_trial_devices_cover_the_column_and_its_gating(tmp_path):
@@ -134,9 +162,7 @@ def test_flat_column_devices_are_found_by_instance(tmp_path):
         "X1 sa_out sa_outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
         ".ends",
     ])
-    path = tmp_path / "flat.spice"
-    path.write_text(flat + "\n")
-    library = sense.Library(str(path), str(tmp_path))
+    library = sense.Library(listed(str(tmp_path), flat), str(tmp_path))
     assert library.devices[:2] == ["m.xcol.x0.msky130_fd_pr__nfet_01v8",
                                    "m.xcol.x1.msky130_fd_pr__pfet_01v8"]
     assert ".subckt bitcell " in open(library.path).read()
@@ -147,6 +173,19 @@ def test_column_with_other_ports_is_refused(tmp_path):
     path.write_text(".subckt column bl blb wl0 vdd vss\n.ends\n")
     with pytest.raises(BenchError, match="column ports"):
         sense.Library(str(path), str(tmp_path))
+
+
+def test_slice_refuses_kit_cells_that_are_missing_or_without_junction_areas(tmp_path):
+    with open(schematic_column(str(tmp_path))) as handle:
+        text = handle.read()
+    column_only = tmp_path / "column_only.spice"
+    column_only.write_text(text.split(".subckt sky130_fd_sc_hd__")[0])
+    with pytest.raises(BenchError, match="not in the listed netlist"):
+        sense.Library(str(column_only), str(tmp_path))
+    plain = tmp_path / "plain.spice"
+    plain.write_text(text.replace(" ad=0.1 as=0.1 pd=1 ps=1", ""))
+    with pytest.raises(BenchError, match="no junction areas"):
+        sense.Library(str(plain), str(tmp_path))
 
 
 def test_trial_nets_cover_the_column_and_its_gating(tmp_path):
@@ -167,9 +206,7 @@ def test_flat_column_nets_are_found_by_name(tmp_path):
         "Cw1 xcell0_q xsense_tail 1e-16",
         ".ends",
     ])
-    path = tmp_path / "flat.spice"
-    path.write_text(flat + "\n")
-    library = sense.Library(str(path), str(tmp_path))
+    library = sense.Library(listed(str(tmp_path), flat), str(tmp_path))
     assert "xcol.xcell0_q" in library.state
     assert "xcol.xsense_tail" in library.state
     assert "xcol.bl" not in library.state
@@ -479,7 +516,8 @@ def test_stored_cells_on_the_schematic_column(tmp_path):
 
 
 def test_stored_cells_on_the_flat_column(tmp_path):
-    library = sense.Library(os.path.join(CASES, "sense_column_flat.spice"), str(tmp_path))
+    with open(os.path.join(CASES, "sense_column_flat.spice")) as handle:
+        library = sense.Library(listed(str(tmp_path), handle.read()), str(tmp_path))
     lines = sense.stored_lines(library)
     levels = held_levels(lines)
     assert levels["xcol.xcell0_q"] == "0" and levels["xcol.xcell0_qb"] == "{vdd}"
@@ -522,8 +560,7 @@ def test_cell_that_left_its_state_fails(tmp_path):
 def test_missing_storage_node_fails(tmp_path):
     with open(os.path.join(CASES, "sense_column_flat.spice")) as handle:
         text = handle.read()
-    path = tmp_path / "column.spice"
-    path.write_text(text.replace("xcell7_qb", "xcell7_node"))
-    library = sense.Library(str(path), str(tmp_path))
+    library = sense.Library(listed(str(tmp_path), text.replace("xcell7_qb", "xcell7_node")),
+                            str(tmp_path))
     with pytest.raises(BenchError, match="xcol.xcell7"):
         sense.read_deck("header.spice", library)
