@@ -15,7 +15,7 @@ export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 .PHONY: macro qcrit snm power-corners setup-hold crossings layout column-lvs column-pex wire-loads column-png core-png model-check bist datasheet test check $(SIGNOFF_RUNS)
 
 # Whole macro at the typical corner
-macro:
+macro: layout
 	signoff sim $(CONFIG) macro_function --corner tt
 
 # Qcrit against tau, pattern and aged case at one corner, kept in doc/
@@ -34,7 +34,7 @@ snm:
 # CI runs these benches there alone and the full table is recorded in doc/. Each run holds a
 # whole macro in memory, so no more run at once than in make check.
 POWER_CORNERS_JOBS ?= $(SIGNOFF_JOBS)
-power-corners:
+power-corners: layout
 	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
 		-j $(POWER_CORNERS_JOBS) --out build/signoff/power_corners
 	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
