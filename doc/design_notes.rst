@@ -1095,11 +1095,9 @@ Memory of a kit device in ngspice
 ---------------------------------
 
 A whole-macro run holds 3.58 GB for its 4905 kit devices, about 730 kB a device, and that is
-what limits the macro's configuration to six benches at once. The memory is the kit's model
-text. sky130_fd_pr__nfet_01v8 is a subcircuit that holds 48 binned model cards, and ngspice
-copies all 48 into every instance when it expands the subcircuits, although each device uses
-one. We measured it with a deck of 100 and one of 400 nfet_01v8 at 0.84/0.15 µm, each in an
-operating point (``/usr/bin/time``, peak resident size):
+what limits the macro's configuration to six benches at once. The memory comes with the kit's
+transistor subcircuits. We measured it with a deck of 100 and one of 400 nfet_01v8 at
+0.84/0.15 µm, each in an operating point (``/usr/bin/time``, peak resident size):
 
 ============================================  =============  ===============  ==========
 Subcircuit                                    100 devices    400 devices      a device
@@ -1110,18 +1108,26 @@ a local copy with only the card that fits     24.7 MB        39.4 MB          49
 
 Both gave the same drain voltages, and the one-card copy expanded in 0.46 s against 0.85 s.
 The copy was a measurement only: the benches use the kit's models as signoff's header includes
-them. The order of w and l on the instance line, an explicit nf or mult, and ngspice's
-compatibility modes did not prune the cards (hs and hsa 642 MB for 800 devices, no mode
+them.
+
+sky130_fd_pr__nfet_01v8 is a subcircuit that holds 48 binned model cards, but the cards are not
+where the memory goes. Under the hsa compatibility mode, which signoff's start-up file sets,
+ngspice keeps one card an instance. The expanded listing (``listing expand``) of the 100-device
+deck has 100 ``.model`` lines with hsa and 4800 without, and its peak resident size is 97 MB
+against 119 MB (ngspice on the deck with signoff's header, run k1). So the cards cost about
+0.2 MB a device, and the rest of the 777 kB is held elsewhere in the expanded subcircuit,
+which was not traced. An earlier version of this note put all of it down to the 48 cards. The
+order of w and l on the instance line, an explicit nf or mult, and ngspice's compatibility
+modes did not change the resident size much (hs and hsa 642 MB for 800 devices, no mode
 822 MB). The whole macro's deck expands to 765,705 lines, and its resident size reaches
 3.49 GB eight seconds into the set-up and stays flat through the transient. With
 ``glibc.malloc.mmap_threshold=4096``, which returns freed blocks to the kernel at once, it is
-the same, so the cards stay referenced and are not waiting to be freed. column_sense's read
+the same, so the memory stays referenced and is not waiting to be freed. column_sense's read
 slice expands to 322,757 lines and holds 1.52 GB. ngspice's own timers give it 4.6 s of
 subcircuit expansion, 1.7 s of parsing and 6.5 s of analysis at tt, in 10.5 s of user time
 (``rusage all`` on sample 1's read deck).
 
-The transient never reads that text again, so the cost is memory and set-up time, not
-evaluation. Set-up is about 24 s of a whole-macro run (16.6 s of expansion and 6.9 s of
+The transient does not grow it, so the cost is memory and set-up time, not evaluation. Set-up is about 24 s of a whole-macro run (16.6 s of expansion and 6.9 s of
 parsing at tt) and 6 s of each of column_sense's 200 reads, about 28 of the macro
 configuration's 170 minutes of run time in CI.
 
@@ -1274,8 +1280,8 @@ time in none. Six attempts were made on it after the run of a064189, each measur
    no measured effect.
 
 What is left is the macro's configuration itself, and its floor follows from memory. A
-whole-macro run holds 3.58 GB, nearly all of it the kit's model text ("Memory of a kit device
-in ngspice"), so six run at once on the 23.5 GiB machine and a seventh would not fit beside
+whole-macro run holds 3.58 GB, nearly all of it in the kit's expanded transistor subcircuits
+("Memory of a kit device in ngspice"), so six run at once on the 23.5 GiB machine and a seventh would not fit beside
 the array's bench. The configuration's benches took 170 minutes of run time at 600aea6 and 192
 at 15fcfdf, which at six at once is 28 and 32 minutes, and the planted faults add 4 to 5 more
 at the end. Even with the faults' tail cut to one round of macro_startup (1.3 minutes), the

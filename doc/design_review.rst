@@ -305,3 +305,101 @@ gave H1 to H4 in the third table, which came with the aging-robust cell.
        take the extracted array, drivers and replica leaves, in a table of their own beside the
        array's row.
      - the README's tables against the CI run they name
+
+The drawn core was read once more as a designer and a new user would read it (netlists,
+configurations, the pending list, the README, and a clean clone's CI held to two cores),
+together with the plan for the whole macro and its views. That gave K1 to K12 in the fourth
+table. L1 was found later by reading a whole-macro read whose kit gates came from their own
+layouts. The plan for the whole macro is not built, so K5 and K8 to K12 stand on
+signoff/pending with K3 and K4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - The design notes and the pending list put a kit device's memory in ngspice down to its
+       48 binned model cards. Under hsa, which signoff sets, a 100-device deck keeps 100 cards.
+     - minor
+     - The text gives the measured split: the cards cost about 0.2 MB of the 777 kB a device,
+       and where the rest is held was not traced.
+     - ``listing expand`` of a 100-device deck, counted with and without hsa (design notes,
+       "Memory of a kit device in ngspice")
+   * - K2
+     - A clean clone's CI held to two cores took 114.8 minutes, 96% of CI's 120.
+     - major
+     - CI's bar is the two-core run. fault_missing_read reruns one macro_startup corner in
+       place of five. The two-core run is over its bar and stands on signoff/pending as
+       ci_time.
+     - the two-core run under ``/usr/bin/time``, in the design notes' CPU table
+   * - K3
+     - The read at ss_cold is 0.13 ns slower on the drawn core than on the extracted column,
+       and the stage that took it is not known.
+     - minor
+     - Not done. It stands on signoff/pending.
+     - \-
+   * - K4
+     - The replica timer has no planted fault, so a layout slip in the replica column is
+       caught only if it breaks a macro row.
+     - minor
+     - Not done. It stands on signoff/pending.
+     - \-
+   * - K5
+     - The core's assembly is drawn but not extracted, so the coupling between its blocks is
+       simulated nowhere and no LVS covers the joins.
+     - major
+     - Not done: it comes with the whole macro. It stands on signoff/pending.
+     - \-
+   * - K6
+     - The standby row left out the kit gates' junction leakage, because their SPICE has no
+       junction areas.
+     - minor
+     - The kit gates are simulated as extracted from their own layouts (L1), with their
+       junctions. macro_standby prints the array's share beside the whole. The whole extraction
+       comes with K5.
+     - macro_standby at ff_hot (row standby_leakage and the printed array share)
+   * - K7
+     - ``make macro`` on a fresh clone stopped at once because the wordline driver's layout
+       was not drawn.
+     - major
+     - Every target that simulates a drawn block draws the layouts first.
+     - tests/test_make.py (``make -n`` of each such target)
+   * - K8
+     - A whole-macro row that writes and reads would add five whole-macro runs and as many
+       again for its fault.
+     - major
+     - Not done: the whole macro is not drawn. It stands on signoff/pending.
+     - \-
+   * - K9
+     - Routed predecoded lines can lose the 70 to 100 ps lead that the selected NAND3 needs over
+       wl_enable, and macro_function fails only once the order has reversed.
+     - major
+     - Not done: the periphery is not placed. It stands on signoff/pending.
+     - \-
+   * - K10
+     - No check sees antenna violations on the macro's routes.
+     - major
+     - Not done: the macro is not routed. It stands on signoff/pending.
+     - \-
+   * - K11
+     - A routed design with the macro could pass with its vdd and vss unconnected.
+     - major
+     - Not done: it comes with the routed views. It stands on signoff/pending.
+     - \-
+   * - K12
+     - A Liberty view without a minimum period lets the macro be clocked faster than its
+       self-timed cycle.
+     - major
+     - Not done: the views are not built. It stands on signoff/pending.
+     - \-
+   * - L1
+     - Kit gates simulated from their SPICE lacked junctions and wiring, so model and macro
+       read shared the error (3.35 against 2.52 ns at ss_cold on extracted gates).
+     - major
+     - Every bench takes extracted kit gates. latch_n is a nor2_4.
+     - model_access_drawn_gates, tests/test_kit_gates.py

@@ -24,10 +24,8 @@ TAUS = ["3ps", "33ps", "90ps"]
 AGED_CASES = ["1a", "1b", "2a"]
 
 # Netlist of each bench's figures, as the README's Results section gives them, and the labels
-# that signoff may give them in values.csv (None: not checked). signoff labels the whole-macro
-# rows schematic, because the kit gates have no layout, although the array, the wordline
-# drivers and the replica leaves are extracted.
-WHOLE_MACRO = ("extracted core, kit gates", {"schematic", "configured", "extracted"})
+# that signoff may give them in values.csv (None: not checked)
+WHOLE_MACRO = ("extracted core, extracted kit gates", {"configured", "extracted"})
 NETLISTS = {
     "macro_function": WHOLE_MACRO,
     "macro_power": WHOLE_MACRO,
@@ -39,15 +37,18 @@ NETLISTS = {
     "cell_write": ("schematic cell", {"configured", "schematic"}),
     "qcrit_aging": ("schematic cell", {"configured", "schematic"}),
     "aging_calibration": ("schematic cell", {"configured", "schematic"}),
-    "model_check": ("block decks, extracted column, kit gates", {"configured", "extracted"}),
+    "model_check": ("block decks, extracted column, extracted kit gates",
+                    {"configured", "extracted"}),
     "bist": ("controller RTL against the model", None),
     "bist_reset": ("controller RTL", None),
     "bist_flow": ("controller after the OpenROAD flow", None),
 }
 
 # Rows whose figure is of another netlist than the rest of their bench's
+MODEL_READ = ("model against a whole-macro read, extracted column and kit gates", None)
 ROW_NETLISTS = {
-    "model_access": ("model against a whole-macro read, extracted column", None),
+    "model_access": MODEL_READ,
+    "model_access_drawn_gates": MODEL_READ,
 }
 
 # Short wording for the tables; a row missing here is shown with its own `about` text
@@ -60,9 +61,12 @@ QUANTITIES = {
     "write_margin": "write margin",
     "qcrit_fresh": "fresh critical charge, tau 33 ps, worse state, farthest cell of the column",
     "qcrit_aged_ratio": "aged over fresh critical charge, worst of 3 cases and 3 tau",
-    "supply_current": "supply current, alternating write and read at 50 MHz",
+    "supply_current": ("supply current, alternating write and read at 50 MHz, each write storing "
+                       "the word its row already holds and each read moving all 16 dout bits "
+                       "(writes that flip cells were not run)"),
     "standby_leakage": "standby leakage, clock stopped",
     "model_access": "model's read access against the transistors, error",
+    "model_access_drawn_gates": "model's read access against a read on the drawn kit gates, error",
     "bist_bench": "March C- controller against the model, failures",
     "bist_reset": "March C- controller, unknown outputs after reset",
     "bist_setup_slack": "March C- controller after the flow, worst setup slack",
@@ -80,6 +84,7 @@ QUANTITIES = {
     "startup_clears": "cycle flop started set, time until it clears",
     "startup_no_extra_pulse": "wordline pulses after the start-up clear",
     "startup_bit_errors": "bit errors after the start-up clear, of 96",
+    "startup_bit_errors_tt": "bit errors after the start-up clear, of 96, typical corner",
     "budget_clk_to_wordline": "read budget, clk pin to the selected wordline",
     "budget_clk_to_dummy_wordline": "read budget, clk pin to the dummy wordline",
     "budget_wordline_to_trip": "read budget, dummy wordline to trip",
@@ -636,7 +641,8 @@ def write_document(context):
         "read would show if cs were captured late, and solid words are written and read beside "
         "the checkerboards. The window columns count the bit errors and the wordline pulses on "
         "a wrong row or in a deselected cycle under that stimulus. Read access is the latest "
-        "dout move after the clk edge over every read of macro_function."
+        "dout move after the clk edge over every read of macro_function, with each dout "
+        "driving a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF of wire."
     )
     add("")
     timing = []
@@ -662,9 +668,11 @@ def write_document(context):
         "Each row must hold at every corner it names, and the figure is the worst of them. The "
         "whole-macro benches simulate the drawn core (the array of 16 columns, the wordline "
         "drivers and the replica timer's dummy row and replica column) as Magic extracts it "
-        "from the layout (capacitance only), and the periphery's sky130_fd_sc_hd gates from "
-        "the kit's own SPICE, which has no layout here, so signoff labels their rows met on the "
-        "schematic. The sense and fresh critical charge benches take the column extracted "
+        "from the layout (capacitance only). The sky130_fd_sc_hd gates of the periphery and of "
+        "the benches' drivers and loads are simulated as Magic extracts them from the kit's own "
+        "cell layouts, with their junctions and in-cell wiring. The wiring between the "
+        "periphery's gates is an estimate until it is routed. The sense and fresh critical "
+        "charge benches take the column extracted "
         "alone, and the cell benches and the aged critical charge run on the schematic cell, "
         "as the specification asks."
     )
