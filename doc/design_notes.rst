@@ -1131,6 +1131,117 @@ The transient does not grow it, so the cost is memory and set-up time, not evalu
 parsing at tt) and 6 s of each of column_sense's 200 reads, about 28 of the macro
 configuration's 170 minutes of run time in CI.
 
+Kit gates without their layouts
+-------------------------------
+
+The kit's SPICE of sky130_fd_sc_hd gives its devices no junction areas and its nets no wire,
+so every kit gate of the periphery (control, the decoder and the output stage) and of the
+benches' drivers and loads switched faster than it will on silicon. model_check built the
+model's access from block decks on those gates and compared it with a whole-macro read on the
+same gates, so both sides carried the same error and model_access read 0.55% at ss_cold.
+
+signoff/habsram16.toml now lists every kit gate that the project places with
+``parasitics = "c"``, and signoff then gives it as Magic extracts it from the kit's own
+layout, with its drawn junctions and in-cell wiring. The plain decks take the gates from
+there. The command benches (model_check, column_sense and the setup and hold searches) list
+them too and take every kit gate from their listed netlist. They stop when one is missing there
+or has a device without ad, as, pd and ps (habsram.netlist.require_listed), and
+tests/test_kit_gates.py holds the configuration to every gate that cells/, benches/ and
+habsram/ place. The configurations of kind analog (column, array, wordline driver, replica
+timer) already took their benches' kit gates extracted. The nets between the periphery's
+gates keep their estimated wire loads until the periphery is routed.
+
+The project row model_access_drawn_gates holds the model against a macro read on the
+extracted gates at ss_cold. With only the macro read on them and the block decks on the kit's
+SPICE (commit 98679a6, ``signoff sim signoff/habsram16.toml model_check --corner ss_cold``)
+the model composed 2.523 ns against a read of 3.347 ns, 24.6%, and the row failed with
+model_access. With every deck on the extracted gates, the read path's blocks at ss_cold moved
+as follows (same command, on the tree of 00b621c, whose output stage is described in the next
+note):
+
+==========================  ======  ===============  ==================
+Block                       Budget  kit SPICE (ns)   extracted (ns)
+==========================  ======  ===============  ==================
+clk pin to wordline         2.2     1.449            2.021
+clk pin to dummy wordline   2.2     1.473            2.068
+dummy wordline to trip      0.2     0.158            0.167
+trip to sense_enable        0.6     0.303            0.344
+sense_enable to output      0.3     0.086            0.088
+sense output to dout        0.6     0.503            0.506
+composed access                     2.523            3.173
+macro read                          2.520 (model     3.198
+                                    on kit SPICE)
+==========================  ======  ===============  ==================
+
+The kit SPICE column is the run of commit 98679a6 but its macro read, which is the CI run of
+15fcfdf. Most of the 0.65 ns lies in the row path, whose clock buffer, flops and gates all
+drive their own junctions. The gates cost little simulation time: macro_function at tt took
+918 CPU-s on the extracted gates against 870 CPU-s on the kit's SPICE, both runs side by side
+on the same machine (``signoff sim signoff/habsram16.toml macro_function --corner tt``), and
+read in 2.047 ns against 1.622 ns.
+
+Falling dout behind a nor2_1
+----------------------------
+
+On the extracted gates the sense output to dout took 0.690 ns at ss_cold for a falling dout,
+against the 0.6 ns budget. A stored 0 pulls sa_out, which raises reset, which drops latch,
+which raises latch_n, which drops dout through the inv_2. The rise of latch_n, a nor2_1 with
+two hvt pfets in series, into the output inverter and the other latch gate was the slow stage.
+Stage times of bit 0 in model_check's column deck at ss_cold on the extracted gates (runs
+ostage base and v1 to v5, ngspice on a copy of that deck):
+
+=================================  =======  ========  ========  ========  ==========
+Output stage                       reset    latch     latch_n   dout      sense out
+                                   rises    falls     rises     falls     to dout
+=================================  =======  ========  ========  ========  ==========
+latch_n nor2_1 (before)            0.172    0.065     0.313     0.140     0.690
+latch_n nor2_2                     0.172    0.081     0.192     0.106     0.552
+both latch gates nor2_2            0.203    0.081     0.201     0.115     0.600
+latch_n nor2_2, set and reset      0.218    0.068     0.191     0.105     0.582
+nor2_4
+latch_n nor2_2, output inv_1       0.172    0.081     0.161     0.129     0.543
+latch_n nor2_4 (kept)              0.172    0.104     0.141     0.088     0.505
+=================================  =======  ========  ========  ========  ==========
+
+latch_n is now a nor2_4. A rising dout then takes 0.496 ns against 0.406 ns, because set drives
+the larger gate, so both edges sit near 0.5 ns and keep 16% of the budget. column_sense's
+slice carries the same output gating.
+
+Input hold on the drawn gates
+-----------------------------
+
+In the first CI run on the extracted gates (commit 00b621c, ``.ci/run`` on a clean clone with
+8 cores) macro_function found no dout edge in any read at ss_cold. Every address flop stayed
+at 1 and we_q at the level the pin took after its window, so only wl15 ever rose. The clock
+buffer (clkbuf_16 into 22 flops and 10 fF) put the flops' clock 0.37 ns after the clk pin,
+and the bench's buf_2 on clk, which also drives the 16 dout load flops, put the clk pin
+0.35 ns after its source. An input that left 0.5 ns after the edge at its source crossed at
+the pin 0.64 ns after it, before the flops clocked. The searches on the same tree
+(``signoff sim sweeps/setup_hold.toml setup_search hold_search --corner ss_cold,ff_hot``, run
+sh1) gave a hold of 0.393 ns at ss_cold and 0.234 ns at ff_hot and a setup of -0.123 and
+-0.019 ns, all taken at the pins, so the flops wanted their data late.
+
+Each input now reaches its flop through a buf_2 (cells/control.spice), about 0.2 ns at ss_cold
+and 0.09 ns at ff_hot. The same searches (run sh2) then gave a hold of 0.155 ns at ss_cold and
+0.137 ns at ff_hot and a setup of 0.125 and 0.106 ns, within the stated 0.2 and 0.5 ns with the
+window now near its middle. A buf_1 (0.165 ns at ss_cold) would leave less room for the
+source-timed window of macro_function, in which the clk pin lags the inputs' pins by about
+0.2 ns, and dlygate4sd1_1 (0.44 ns) would push setup past 0.2 ns.
+
+Sense output settled before sense_enable at ff_hot
+--------------------------------------------------
+
+In the same CI run model_check stopped at ff_hot with "sa_out0 does not fall through vdd/2
+after 3.559 ns". On the extracted gates the clkinv_8 gives the 16 columns' sense_enable a
+slower edge, and the latch settles before sense_enable reaches 50%: sa_out0 dipped at
+3.456 ns, came back at 3.497 ns and fell for good at 3.544 ns, with sense_enable crossing at
+3.559 ns. The column deck took the first fall after sense_enable, and there was none. It now
+takes the last crossing of the read after the wordline, where the net must end (sense
+outputs low, dout at the read word), so the sense delay may be negative at the fast corners.
+At ss_cold it is unchanged. model_check at ff_hot then read -0.002 ns from sense_enable to the
+sense outputs and composed 1.430 ns against the macro's 1.434 ns (run mc_ff, ``signoff sim
+signoff/habsram16.toml model_check --corner ff_hot``).
+
 CPU time of CI
 --------------
 

@@ -342,12 +342,27 @@ def column_deck(header, library, macro_path, sense_source, control=True):
                 control)
 
 
+def settled(table, name, vdd, sense, after):
+    """The last crossing of vdd/2 by name in the direction sense (+1 up) after a time, where
+    the net must end on the far side."""
+    found = [time for time, direction in function.crossings(
+        table["time"], function.column(table, name), vdd / 2)
+        if direction == sense and time > after]
+    ends_high = level_at(table, name, table["time"][-1], vdd)
+    if not found or ends_high != (sense > 0):
+        raise CheckError(f"{name} does not settle {'high' if sense > 0 else 'low'} after "
+                         f"{after / NANO:.3f} ns")
+    return found[-1]
+
+
 def column_figures(table, vdd):
     """Wordline and sense_enable times, sense_enable to the falling sense output by state, and
     the falling sense output to dout by dout edge.
 
     A stored 1 pulls blb, so sa_outb falls and dout rises; a stored 0 pulls bl and sa_out, and
-    dout falls. The output stage runs in this deck behind the real sense outputs, with the
+    dout falls. Each edge is the last crossing of the read, after which the net stays. At the
+    fast corners the latch can settle before sense_enable reaches 50%, so that delay may be
+    negative there. The output stage runs in this deck behind the real sense outputs, with the
     macro's sense_enable_n driver and the dout loads. Every dout must end at the row's word,
     or the read itself failed.
     """
@@ -358,8 +373,8 @@ def column_figures(table, vdd):
     for bit in range(BITS):
         stored = (READ_WORD >> bit) & 1
         falling = f"sa_outb{bit}" if stored else f"sa_out{bit}"
-        start = crossing(table, falling, vdd, -1, sense)
-        end = crossing(table, f"dout{bit}", vdd, 1 if stored else -1, start)
+        start = settled(table, falling, vdd, -1, wordline)
+        end = settled(table, f"dout{bit}", vdd, 1 if stored else -1, wordline)
         delays["q1" if stored else "q0"].append(start - sense)
         outputs["rise" if stored else "fall"].append(end - start)
     end = table["time"][-1] - 0.1e-9

@@ -76,3 +76,38 @@ def test_sense_source_falls_at_the_asked_time():
     line, = model_check.sense_source_lines(3e-9, 1.8)
     assert line == ("alter @vsense_input_source[pwl] = "
                     "[ 0.000000e+00 1.8000 2.950000e-09 1.8000 3.050000e-09 0.0000 ]")
+
+
+# settled edges of the column deck
+NS = 1e-9
+VDD = 1.8
+
+
+def table_of(points):
+    """A waveform table with one net, from (time in ns, volts) corners."""
+    return {"time": [time * NS for time, _ in points], "v(out)": [value for _, value in points]}
+
+
+def test_settled_takes_the_last_fall_after_a_dip():
+    # dips at 1.05 ns, recovers at 1.15 ns and falls for good at 1.25 ns
+    table = table_of([(0, 1.8), (1.0, 1.8), (1.1, 0.0), (1.2, 1.8), (1.3, 0.0), (2.0, 0.0)])
+    assert model_check.settled(table, "out", VDD, -1, 0.5 * NS) == pytest.approx(1.25 * NS)
+
+
+def test_settled_rise_is_told_from_a_fall():
+    table = table_of([(0, 0.0), (1.0, 0.0), (1.4, 1.8), (2.0, 1.8)])
+    assert model_check.settled(table, "out", VDD, 1, 0.5 * NS) == pytest.approx(1.2 * NS)
+    with pytest.raises(model_check.CheckError, match="does not settle low"):
+        model_check.settled(table, "out", VDD, -1, 0.5 * NS)
+
+
+def test_a_net_that_falls_and_comes_back_does_not_settle():
+    table = table_of([(0, 1.8), (1.0, 1.8), (1.1, 0.0), (1.2, 1.8), (2.0, 1.8)])
+    with pytest.raises(model_check.CheckError, match="does not settle low"):
+        model_check.settled(table, "out", VDD, -1, 0.5 * NS)
+
+
+def test_a_fall_before_the_start_is_not_counted():
+    table = table_of([(0, 1.8), (0.2, 0.0), (2.0, 0.0)])
+    with pytest.raises(model_check.CheckError, match="does not settle low"):
+        model_check.settled(table, "out", VDD, -1, 0.5 * NS)
