@@ -1,7 +1,6 @@
 """Net names inside a listed cell, on the schematic or on the flat extracted netlist."""
 
 import os
-import re
 
 
 class NetError(RuntimeError):
