@@ -31,13 +31,16 @@ snm:
 	signoff sim $(CONFIG) cell_write --corner $(CORNER) --samples 40
 
 # Supply current and standby leakage at every corner; the rows hold at one corner each, so
-# CI runs these benches there alone and the full table is recorded in doc/. Each run holds a
-# whole macro in memory, so no more run at once than in make check.
+# CI runs these benches there alone and the full table is recorded in doc/, also when a corner
+# misses a row's limit. Each run holds a whole macro in memory, so no more run at once than in
+# make check.
 POWER_CORNERS_JOBS ?= $(SIGNOFF_JOBS)
 power-corners: layout
+	@status=0; \
 	signoff sim $(CONFIG) macro_power macro_standby --corner $(ALL_CORNERS) \
-		-j $(POWER_CORNERS_JOBS) --out build/signoff/power_corners
-	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv
+		-j $(POWER_CORNERS_JOBS) --out build/signoff/power_corners || status=1; \
+	cp build/signoff/power_corners/spec/values.csv doc/power_corners.csv || status=1; \
+	exit $$status
 
 # Setup and hold searches on the whole macro, sweeps/setup_hold.toml. They took 54 CPU-minutes
 # over the five corners, so they stay out of CI; macro_function holds the stated window there.

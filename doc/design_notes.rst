@@ -860,7 +860,8 @@ The decks place kit cells of their own (the clkinv_8 and buf_8 that stand for co
 sense_enable drivers, a nand3_1 and a buf_6), and took the cell definitions from the list that
 the macro's blocks use. On a copy patched for fault_model_figure, control no longer used a
 clkinv_8, and ngspice stopped with "unknown subckt" before any figure. model_check now names
-the kit cells that its decks place (BENCH_CELLS) when it gathers the cell definitions.
+the kit cells that its decks place (BENCH_CELLS) among those that its listed netlist must
+hold.
 
 Output gates waiting on sense_enable_n
 --------------------------------------
@@ -1242,6 +1243,21 @@ At ss_cold it is unchanged. model_check at ff_hot then read -0.002 ns from sense
 sense outputs and composed 1.430 ns against the macro's 1.434 ns (run mc_ff, ``signoff sim
 signoff/habsram16.toml model_check --corner ff_hot``).
 
+Supply current at the fast corner
+---------------------------------
+
+The specification states the supply current at the typical corner, where macro_power draws
+220.4 uA on the extracted kit gates (signoff run of 417d4bb). The recorded sweep over every
+corner (``make power-corners POWER_CORNERS_JOBS=3`` on the circuits of 417d4bb) gives 261.8 uA
+at ff_hot, over the 250 uA that the typical row holds, against 212.1 uA on the kit's SPICE
+(commit f85adec). The gates' junctions and in-cell wiring add 40 uA at tt (176.1 uA in the CI
+run of 15fcfdf, 216.5 uA in that of 00b621c), and the 22 input buffers about 4 uA more. At
+1.98 V each switched capacitance draws 10% more charge than at 1.8 V, which accounts for about
+22 uA of the 41 uA between tt and ff_hot. The rest was not split. No row holds the current at
+ff_hot, so it is recorded here and in doc/power_corners.csv, not mended. That run's signoff sim ended on the ff_hot miss
+before the target copied its table, so doc/power_corners.csv was copied from the run's
+values.csv by hand, and the target now copies it whatever the rows say.
+
 CPU time of CI
 --------------
 
@@ -1258,29 +1274,35 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  =======  =======  =======  =======  =======  ========
-Bench                      Budget  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
-=========================  ======  =======  =======  =======  =======  =======  =======  ========
-macro_function             80      91.2     75.5     87.8     67.8     77.2     86.4     89
-column_sense               50      51.8     43.0     55.9     40.4     43.3     53.9     71
-model_check                15      14.8     12.6     15.9     13.4     15.8     16.7     35
-macro_startup              8       8.3      6.4      8.6      6.4      7.8      7.7      13
-setup_search, hold_search  0       0        0        0        0        0        0        75
-qcrit_fresh                6       5.3      5.1      4.8      5.0      5.1      8.9      \-
-qcrit_aging                3       2.7      2.6      2.3      2.2      2.4      3.9      \-
-cell_snm, cell_write       7       6.3      5.8      5.7      4.8      5.1      7.1      \-
-aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
-macro_power                6       5.8      4.8      5.9      4.4      5.5      5.6      \-
-macro_standby              4       3.9      3.5      3.8      3.0      3.6      3.6      \-
-bist, bist_reset, flow     4       1.9      1.4      1.6      1.4      1.6      1.8      \-
-planted faults             12      11.4     8.8      10.9     8.9      10.5     11.7     \-
-array.toml                 7       8.9      6.8      9.6      \-       \-       \-       \-
-wordline_driver.toml,      3       2.6      2.4      3.0      1.5      1.5      1.5      \-
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  ========
+Bench                      Budget  00b621c  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  ========
+macro_function             80      87.0     91.2     75.5     87.8     67.8     77.2     86.4     89
+column_sense               50      52.3     51.8     43.0     55.9     40.4     43.3     53.9     71
+model_check                15      14.8     14.8     12.6     15.9     13.4     15.8     16.7     35
+macro_startup              8       8.0      8.3      6.4      8.6      6.4      7.8      7.7      13
+setup_search, hold_search  0       0        0        0        0        0        0        0        75
+qcrit_fresh                6       5.8      5.3      5.1      4.8      5.0      5.1      8.9      \-
+qcrit_aging                3       2.5      2.7      2.6      2.3      2.2      2.4      3.9      \-
+cell_snm, cell_write       7       5.9      6.3      5.8      5.7      4.8      5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
+macro_power                6       5.9      5.8      4.8      5.9      4.4      5.5      5.6      \-
+macro_standby              4       3.9      3.9      3.5      3.8      3.0      3.6      3.6      \-
+bist, bist_reset, flow     4       1.9      1.9      1.4      1.6      1.4      1.6      1.8      \-
+planted faults             12      4.1      11.4     8.8      10.9     8.9      10.5     11.7     \-
+array.toml                 7       9.4      8.9      6.8      9.6      \-       \-       \-       \-
+wordline_driver.toml,      3       2.4      2.6      2.4      3.0      1.5      1.5      1.5      \-
 replica_timer.toml,
 column.toml, unit tests
-the rest, together         \-      \-       \-       \-       \-       \-       \-       about 35
-whole of .ci/run           200     217.4    180.7    218.6    163.8    184.6    215.2    318
-=========================  ======  =======  =======  =======  =======  =======  =======  ========
+the rest, together         \-      \-       \-       \-       \-       \-       \-       \-       about 35
+whole of .ci/run           200     207.4    217.4    180.7    218.6    163.8    184.6    215.2    318
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  ========
+
+In the run of 00b621c, the first with every kit gate extracted from its layout, macro_function
+read no dout at ss_cold ("Input hold on the drawn gates") but ran to its end, and model_check
+stopped at ff_hot after its block decks ("Sense output settled before sense_enable at ff_hot"),
+so its column lacks that corner's macro read. The planted faults took 4.1 minutes there, with
+fault_missing_read on one macro_startup run.
 
 The ec0936b column is the design review's reading of that run's folders, in the same way, which
 gives the smaller benches only together, with the whole from ``/usr/bin/time``. In b2bab13
@@ -1364,10 +1386,14 @@ e6710e1   2126 s      documents only; the same values.csv, SIGNOFF PASS on all f
 15fcfdf   2313 s      the small configurations at normal priority again, documents;
                       the same values.csv, SIGNOFF PASS on all five, 217.4
                       CPU-minutes, 38.6 minutes in all
+00b621c   \-          every kit gate extracted from its layout, latch_n a nor2_4;
+                      SIGNOFF FAIL on the macro's configuration (macro_function at
+                      ss_cold, model_check at ff_hot), the other four PASS, 207.4
+                      CPU-minutes, 35.8 minutes in all
 ========  ==========  ==============================================================
 
 With the drawn core, CI's CPU time came within 200 minutes in one run of five, and its wall
-time in none. Six attempts were made on it after the run of a064189, each measured before CI:
+time in none. Seven attempts were made on it after the run of a064189, each measured before CI:
 
 1. column_sense's read slice with only the read row's wordline driver: 2% less CPU time and
    splits moved by up to 7 mV (run cs, two samples at tt), not kept.
@@ -1389,6 +1415,11 @@ time in none. Six attempts were made on it after the run of a064189, each measur
    the priority is not what moved the runs. The same tree, benches and figures cost 181 to 217
    CPU-minutes on this machine from run to run, and the priority setting was dropped as having
    no measured effect.
+7. fault_missing_read reruns the row startup_bit_errors_tt, macro_startup at tt alone, in
+   place of startup_bit_errors at five corners. The planted faults took 4.1 minutes of run time
+   in the run of 00b621c against 11.4 in that of 15fcfdf, and they run last, so the saving
+   comes off the end of CI. The kit gates extracted from their layouts cost about 5% of a
+   whole-macro run ("Kit gates without their layouts").
 
 What is left is the macro's configuration itself, and its floor follows from memory. A
 whole-macro run holds 3.58 GB, nearly all of it in the kit's expanded transistor subcircuits

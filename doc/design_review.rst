@@ -333,9 +333,9 @@ signoff/pending with K3 and K4.
    * - K2
      - A clean clone's CI held to two cores took 114.8 minutes, 96% of CI's 120.
      - major
-     - CI's bar is the two-core run. fault_missing_read reruns one macro_startup corner in
-       place of five. The two-core run is over its bar and stands on signoff/pending as
-       ci_time.
+     - CI's bar is the two-core run, 90 minutes. fault_missing_read reruns one macro_startup
+       corner in place of five. The bar is not met, and ci_time stands on signoff/pending
+       with the runs' figures.
      - the two-core run under ``/usr/bin/time``, in the design notes' CPU table
    * - K3
      - The read at ss_cold is 0.13 ns slower on the drawn core than on the extracted column,

@@ -66,13 +66,15 @@ input group's setup and hold for either data edge on the whole macro. An input c
 captured only when the access is correct: the right word written, the right dout, and no other
 wordline above 10% of vdd. The searches take about 54 CPU-minutes over the five corners, so
 they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration.
-doc/setup_hold.csv holds their last run, `make setup-hold SETUP_HOLD_JOBS=3` on the circuits
-and benches of commit f85adec, with the drawn core extracted: a worst setup of -0.019 ns
-(ff_hot, so an input may still arrive just after the edge) and a worst hold of 0.325 ns
-(ss_cold), found to 0.12 ns, from which the port table states 0.2 and 0.5 ns. The run took
-22 minutes and 55.7 CPU-minutes. Its figures are the pin offsets of the trial edges that
-passed, and they equal those of the run on the extracted column at commit b882210 within 1 fs,
-so no search ended on another trial with the drawn core.
+doc/setup_hold.csv holds their last run, `make setup-hold SETUP_HOLD_JOBS=1` on the circuits
+and benches of commit 417d4bb: a worst setup of 0.125 ns (ss_cold) and a worst hold of
+0.199 ns (fnsp_hot), found to 0.12 ns, within the port table's 0.2 and 0.5 ns. The run took
+51 minutes and 50.8 CPU-minutes beside other simulations. Its figures are the pin offsets of
+the trial edges that passed. The searches take the column and the replica leaves extracted, the
+array as 16 copies of the extracted column, the wordline drivers from their schematic and the
+kit gates extracted from their layouts. Each input reaches its flop through a buf_2 of about
+0.2 ns at ss_cold, which sets the window near its middle (design notes, "Input hold on the
+drawn gates").
 
 ## Bitcell
 
@@ -120,8 +122,13 @@ leakage at ff_hot moved from 0.495 to 0.502 uA.
 ## Drawn core
 
 The analog core is drawn with Magic from the kit's device generators, checked by DRC and LVS,
-and simulated as extracted (capacitance only) in every macro bench. The kit gates of the row
-decoder, the control and the output stage stay schematic, simulated from the kit's own SPICE.
+and simulated as extracted (capacitance only) in every macro bench. The row decoder, the
+control and the output stage are netlists of sky130_fd_sc_hd gates, not drawn yet. Every
+bench simulates those gates, and its own drivers and loads, as Magic extracts them from the
+kit's cell layouts (capacitance only), so each gate carries its drawn junctions and in-cell
+wiring. signoff/habsram16.toml lists each gate for that, and the command benches stop when
+one comes without its junction areas. The nets between the gates carry estimated wire
+capacitance until the periphery is routed.
 
 | Block | Layout | Size (um) | Own configuration and row | Figure (CI run of a064189) |
 |---|---|---|---|---|
@@ -158,19 +165,26 @@ Which netlist each bench sees:
 | model_check | the column extracted alone in its block decks and 16 copies of it in its whole-macro read, with the extracted replica leaves and the schematic wordline drivers |
 | cell_snm, cell_write, qcrit_aging, aging_calibration | the schematic cell |
 
-The macro benches on the extracted core against the same benches on 16 copies of the extracted
-column:
+The macro benches on 16 copies of the extracted column, on the extracted core, and on the
+extracted core with the kit gates extracted from their layouts (the first two took the kit
+gates from the kit's SPICE, which has no junction areas):
 
-| Figure | Limit | Extracted column, CI run of b7e25d8 | Extracted core, CI run of a064189 |
-|---|---|---|---|
-| read_access, clk to dout (worst, ss_cold) | 5 ns | 2.641 ns | 2.770 ns |
-| read_access at tt | | 1.598 ns | 1.622 ns |
-| function, bit errors at five corners | 0 | 0 | 0 |
-| setup_time and hold_time, bit errors and wrong-row pulses in the window | 0 | 0 | 0 |
-| supply_current at tt | 250 uA | 173.9 uA | 176.1 uA |
-| standby_leakage at ff_hot (stretch) | 1 uA | 0.502 uA | 0.650 uA |
-| startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns |
-| array_crosstalk, bit errors | 0 | | 0 |
+| Figure | Limit | Extracted column, CI run of b7e25d8 | Extracted core, CI run of a064189 | Extracted core and kit gates, signoff run of 417d4bb |
+|---|---|---|---|---|
+| read_access, clk to dout (worst, ss_cold) | 5 ns | 2.641 ns | 2.770 ns | 3.366 ns |
+| read_access at tt | | 1.598 ns | 1.622 ns | 1.970 ns |
+| function, bit errors at five corners | 0 | 0 | 0 | 0 |
+| setup_time and hold_time, bit errors and wrong-row pulses in the window | 0 | 0 | 0 | 0 |
+| supply_current at tt | 250 uA | 173.9 uA | 176.1 uA | 220.4 uA |
+| standby_leakage at ff_hot (stretch) | 1 uA | 0.502 uA | 0.650 uA | 0.707 uA |
+| startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns | 2.031 ns |
+| array_crosstalk, bit errors | 0 | | 0 | 0 (CI run of 00b621c) |
+
+The kit gates' junctions and in-cell wiring add 0.6 ns to the read at ss_cold, most of it in
+the row path (design notes, "Kit gates without their layouts"). They also took the output
+latch's latch_n from a nor2_1 to a nor2_4 and put a buf_2 ahead of every input flop (design
+notes, "Falling dout behind a nor2_1" and "Input hold on the drawn gates"). The supply current
+rises with the gates' junctions and the 22 input buffers, and standby with their leakage.
 
 The read is 0.13 ns slower at ss_cold. At tt the array alone made it 16 ps faster and the
 drawn drivers and replica leaves 40 ps slower (design notes, "Macro benches on the drawn
@@ -184,26 +198,26 @@ replica's 32 drawn cells; the split between the two was not measured.
 
 The macro benches simulate the drawn core as Magic extracts it (capacitance only), and the
 benches of one column take the column extracted alone ("Drawn core" above says which sees
-which). The periphery's sky130_fd_sc_hd gates are simulated from the kit's own SPICE, which has
-no layout behind it here, so signoff labels the whole-macro rows "met on the schematic" even
-though their core is extracted. The figures are from the CI run (`.ci/run` on a clean clone
-with an empty HOME, 8 cores) of commit a064189, which ended SIGNOFF PASS on all five
-configurations, with the five planted faults caught. doc/datasheet.md is generated from the run
-of 15fcfdf, whose figures are the same line for line (`make datasheet`).
+which). Every bench takes the sky130_fd_sc_hd gates as Magic extracts them from the kit's cell
+layouts. The figures are from the signoff run of commit 417d4bb (`signoff run -j 5
+signoff/habsram16.toml` on a clean clone, 8 cores), which ended SIGNOFF PASS with its three
+planted faults caught, and doc/datasheet.md is generated from it (`make datasheet`). The four
+configurations of the drawn blocks, whose circuits did not change, passed with their two
+planted faults in the CI run of 00b621c.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted core, kit gates | met |
-| function: bit errors at every corner | 0 | 0 of 576 | all five | extracted core, kit gates | met |
-| read_access: clk to dout | 5 ns | 2.770 ns | ss_cold | extracted core, kit gates | met |
-| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00749 | snfp_cold | extracted column | met |
+| function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted core, extracted kit gates | met |
+| function: bit errors at every corner | 0 | 0 of 576 | all five | extracted core, extracted kit gates | met |
+| read_access: clk to dout, each dout on a dfxtp_1 D pin and 10 fF | 5 ns | 3.366 ns | ss_cold | extracted core, extracted kit gates | met |
+| sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00720 | snfp_cold | extracted column | met |
 | read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 152.6 mV | fnsp_hot | schematic cell | met |
 | write_margin: mean - 3 sigma, 40 samples | 150 mV | 588.3 mV | snfp_cold | schematic cell | met |
 | qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 29.1 fC | ss_cold | extracted column | met |
 | qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.958 | snfp_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz | 250 uA | 176.1 uA | tt | extracted core, kit gates | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.650 uA | ff_hot | extracted core, kit gates | met |
-| model_access: model against a whole-macro read | 15% | 0.55% | ss_cold | model, extracted column | met |
+| supply_current: alternating write and read, 50 MHz, each write storing the word its row already holds and each read moving all 16 dout bits (writes that flip cells were not run) | 250 uA | 220.4 uA | tt | extracted core, extracted kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.707 uA | ff_hot | extracted core, extracted kit gates | met |
+| model_access: model against a whole-macro read | 15% | 0.26% | ff_hot | model, extracted column and kit gates | met |
 | bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
 | bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.83 ns | slow Liberty | routed controller | met |
@@ -223,8 +237,17 @@ charge on the extracted column. The project's own rows all hold in the same run:
 | no_wrong_row, idle_after_power_up | 0 | 0 and 0 |
 | aging_shift_covers_drop: pull-up current drop for 60 mV at ss_cold | 10% or more | 17.9% |
 | access_over_pull_up | 1 or more | 12.8 (ff_hot) |
-| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.79 to 1.68 ns, 0, 0 |
-| read path budgets at ss_cold | see the model's table | all within 84% of their budgets |
+| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.93 to 2.03 ns, 0, 0 |
+| startup_bit_errors_tt, the row that fault_missing_read reruns | 0 | 0 |
+| model_access_drawn_gates: model against a read on the extracted kit gates, ss_cold | 15% | 0.13% |
+| read path budgets at ss_cold | see the model's table | all within 95% of their budgets |
+
+Read access at each corner, with each dout driving a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF
+of wire (macro_function, the same run):
+
+| Corner | tt | ss_cold | ff_hot | fnsp_hot | snfp_cold |
+|---|---|---|---|---|---|
+| read_access (ns) | 1.970 | 3.366 | 1.513 | 2.400 | 2.509 |
 
 The worst aged ratio comes from case 1a (one pull-up aged, its own node struck) at tau 90 ps at
 every corner: 0.960 at tt, 0.961 at ss_cold, 0.968 at ff_hot, 0.961 at fnsp_hot and 0.958 at
@@ -234,8 +257,8 @@ tau 90 ps over the corners, and the farthest cell of the extracted column 29.1 (
 the figures of `make qcrit` are in doc/qcrit_tt.csv. doc/datasheet.md plots them at every
 corner, with the ratio against the reference paper's 7%.
 
-On the column extracted alone the bitlines split by 1.43 to 1.70 V at sense_enable, and the
-sense offset sigma over 40 samples is 9.7 to 11.3 mV (6.6 to 9.0 mV on the earlier cell's
+On the column extracted alone the bitlines split by 1.48 to 1.69 V at sense_enable, and the
+sense offset sigma over 40 samples is 9.7 to 11.1 mV (6.6 to 9.0 mV on the earlier cell's
 column in the CI run of eafe767), so the split is over 120 sigma at every corner. In the array a
 falling neighbour takes the split down to 0.81 of that at worst (array_crosstalk), which still
 leaves it over 100 sigma. The rise of the offset sigma has not been traced; the sense amplifier
@@ -245,29 +268,32 @@ cell.
 The access times in CI are about 5% longer than the converged figure, because the macro
 benches keep ngspice's default truncation error to fit CI's time (design notes, "Time step of
 the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
-at ss_cold takes 2.537 ns against macro_function's 2.770 ns in the same CI run. model_check's
+at ss_cold takes 3.172 ns against macro_function's 3.366 ns in the same run. model_check's
 read has 16 copies of the extracted column in place of the extracted array.
 
-Two recorded sweeps outside CI were run again on the circuits and benches of commit f85adec,
-with the drawn core extracted in their whole-macro benches. doc/power_corners.csv (`make
-power-corners POWER_CORNERS_JOBS=3`, 18 minutes and 50 CPU-minutes) gives a supply current of
-150.2 (ss_cold) to 212.1 uA (ff_hot) and a standby leakage of 0.014 (ss_cold) to 0.650 uA
-(ff_hot). doc/crossings.rst (`make crossings`, run as seven `--crossing` runs, four and then
-three side by side, 54 CPU-minutes in all) runs each block's shortest bench at the temperature
-and supply crossings beyond the five corners, and every row holds at every crossing. The aging calibration, whose
-10% drop the specification places at the slow corner and 1.62 V alone, gives 10.9 to 19.7%
-there, where the first cell's column missed it at two crossings. The kit's gate netlists carry
-no junction areas, so the periphery's junction leakage is missing from the standby figure.
+Two recorded sweeps outside CI were run again on the circuits and benches of commit b8c4664
+(the circuits of 417d4bb), with the drawn core and the kit gates extracted in their
+whole-macro benches. doc/power_corners.csv (`make power-corners POWER_CORNERS_JOBS=3`, 17
+minutes and 45.3 CPU-minutes) gives a supply current of 190.0 (ss_cold) to 261.8 uA (ff_hot)
+and a standby leakage of 0.015 (ss_cold) to 0.707 uA (ff_hot). The current at ff_hot is over
+the 250 uA that the specification states at the typical corner alone (design notes, "Supply
+current at the fast corner"). doc/crossings.rst (`make crossings`, 43.5 minutes and 57.4
+CPU-minutes) runs each block's shortest bench at the temperature and supply crossings beyond
+the five corners, and every row holds at every crossing. The aging calibration, whose 10% drop
+the specification places at the slow corner and 1.62 V alone, gives 10.9 to 19.7% there, where
+the first cell's column missed it at two crossings. The standby figure holds the kit gates'
+junction leakage as their extracted layouts give it.
 
 CI's time is over both of its aims, and both stand on `signoff/pending` (ci_time and ci_cpu),
-which CI prints. Four runs of the same circuits and benches, with the same values.csv line for
-line, took 32.0 minutes and 180.7 CPU-minutes (commit 600aea6), 35.5 minutes and 202.3 and
-203.3 CPU-minutes (af1b11e, e6710e1), and 38.6 minutes and 217.4 CPU-minutes (15fcfdf), on 8
-cores. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets the
-length. A whole-macro run holds 3.58 GB, nearly all of it the kit's model text, because ngspice
-copies all 48 binned model cards of a kit transistor into every instance, so only six such runs
-fit in memory at once (design notes, "Memory of a kit device in ngspice"). The CPU table in the
-design notes shows where the time goes and the attempts made on it.
+which CI prints. CI may run on a machine with two cores, where it must end within 90 minutes.
+The clean-clone run of commit 00b621c, the first with the kit gates extracted, took 35.8
+minutes and 207.4 CPU-minutes on 8 cores, and the signoff run of 417d4bb used 200.3
+CPU-minutes for the macro's configuration alone. The two-core run of f7d0466 took 114.8
+minutes. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets
+the length. A whole-macro run holds 3.58 GB, nearly all of it in the kit's expanded transistor
+subcircuits, so only six such runs fit in memory at once on 8 cores (design notes, "Memory of a
+kit device in ngspice"). The CPU table in the design notes shows where the time goes and the
+attempts made on it.
 
 ![Column layout](doc/column_layout.png)
 
@@ -292,28 +318,31 @@ critical charge of the state it holds, and prints what it did.
 
 The model_check bench makes its own parameters at each corner. The row path, the self-timed
 path and the column with the output stage behind it each run in a deck of their own, on the
-extracted column, with their real load (figures from the CI run of b7e25d8):
+extracted column and with the kit gates extracted from their layouts, with their real load
+(figures from the signoff run of 417d4bb):
 
 | Block | Deck | Budget | ss_cold |
 |---|---|---|---|
-| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 1.446 ns |
-| clk pin to dummy wordline | the same deck | 2.2 ns | 1.428 ns |
-| dummy wordline to trip | replica timer, control's sense gate, 16 columns reading a row | 0.2 ns | 0.178 ns |
-| trip to sense_enable | the same deck | 0.6 ns | 0.304 ns |
-| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.091 ns |
-| sense output to dout | output gates, latches and inverters in the same deck, behind the real sense outputs | 0.6 ns | 0.511 ns |
+| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 2.026 ns |
+| clk pin to dummy wordline | the same deck | 2.2 ns | 2.071 ns |
+| dummy wordline to trip | replica timer, control's sense gate, 16 columns reading a row | 0.2 ns | 0.167 ns |
+| trip to sense_enable | the same deck | 0.6 ns | 0.344 ns |
+| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.085 ns |
+| sense output to dout | output gates, latches and inverters in the same deck, behind the real sense outputs | 0.6 ns | 0.510 ns |
 
 The access time is the dummy wordline path plus the worse of the two states' sense and dout
 edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
 writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
-and compares the model's access with an independent read of the whole macro. In the CI run of
-b7e25d8 the model was within 0.11% (ff_hot) to 0.34% (snfp_cold; ss_cold 2.512 against
-2.520 ns) of the macro, and the cell's critical charge was 29.19 and 29.13 fC for q = 1 and
-q = 0 at ss_cold. Project rows hold each block to its budget at ss_cold, and every block keeps
-at least 11% of its budget there. The replica timer and column_sense's other columns carry the
+and compares the model's access with an independent read of the whole macro, whose kit gates
+are extracted too. In the signoff run of 417d4bb the model was within 0.03% (tt) to 0.26%
+(ff_hot; ss_cold 3.176 against 3.172 ns) of the macro, and the cell's critical charge was 29.19
+and 29.13 fC for q = 1 and q = 0 at ss_cold. Project rows hold each block to its budget at
+ss_cold. The two clk paths keep 6% (dummy wordline) and 8% (wordline) of their budget there,
+and every other block at least 15%. At ff_hot the sense latch settles before sense_enable reaches 50%, so the sense
+delay is -0.002 ns there, and the composition still holds within 0.26%. The replica timer and column_sense's other columns carry the
 drawn column's wire as `make wire-loads` gives it (14.5 fF of bitline and 1.40 fF of wordline a
 column at tt). The planted fault fault_model_figure gives control a clkinv_2 for the
-sense_enable driver, and trip to sense_enable then takes 0.812 ns at ss_cold in the same run.
+sense_enable driver, and trip to sense_enable then takes 0.823 ns at ss_cold in the same run.
 
 ## March C- self-test
 
