@@ -1170,12 +1170,11 @@ trip to sense_enable        0.6     0.303            0.344
 sense_enable to output      0.3     0.086            0.088
 sense output to dout        0.6     0.503            0.506
 composed access                     2.523            3.173
-macro read                          2.520 (model     3.198
-                                    on kit SPICE)
+macro read                          2.537            3.198
 ==========================  ======  ===============  ==================
 
-The kit SPICE column is the run of commit 98679a6 but its macro read, which is the CI run of
-15fcfdf. Most of the 0.65 ns lies in the row path, whose clock buffer, flops and gates all
+The kit SPICE column is the run of commit 98679a6 but its macro read, which is model_check's
+in the CI run of 15fcfdf. Most of the 0.65 ns lies in the row path, whose clock buffer, flops and gates all
 drive their own junctions. The gates cost little simulation time: macro_function at tt took
 918 CPU-s on the extracted gates against 870 CPU-s on the kit's SPICE, both runs side by side
 on the same machine (``signoff sim signoff/habsram16.toml macro_function --corner tt``), and
