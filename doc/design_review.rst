@@ -334,8 +334,8 @@ signoff/pending with K3 and K4.
      - A clean clone's CI held to two cores took 114.8 minutes, 96% of CI's 120.
      - major
      - CI's bar is the two-core run, 90 minutes. fault_missing_read reruns one macro_startup
-       corner in place of five. The bar is not met, and ci_time stands on signoff/pending
-       with the runs' figures.
+       corner in place of five. The bar is not met (108.8 minutes in the two-core run of
+       6f5c061), and ci_time stands on signoff/pending.
      - the two-core run under ``/usr/bin/time``, in the design notes' CPU table
    * - K3
      - The read at ss_cold is 0.13 ns slower on the drawn core than on the extracted column,

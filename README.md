@@ -286,10 +286,10 @@ junction leakage as their extracted layouts give it.
 
 CI's time is over both of its aims, and both stand on `signoff/pending` (ci_time and ci_cpu),
 which CI prints. CI may run on a machine with two cores, where it must end within 90 minutes.
-The clean-clone run of commit 00b621c, the first with the kit gates extracted, took 35.8
-minutes and 207.4 CPU-minutes on 8 cores, and the signoff run of 417d4bb used 200.3
-CPU-minutes for the macro's configuration alone. The two-core run of f7d0466 took 114.8
-minutes. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets
+The clean-clone run of commit 6f5c061 under `taskset -c 0,1` ended SIGNOFF PASS on all five
+configurations in 108.8 minutes and 215.2 CPU-minutes, with the same values.csv as the signoff
+run of 417d4bb. That is inside CI's 120 minutes and 19 over the 90-minute bar. The run of
+00b621c took 35.8 minutes and 207.4 CPU-minutes on 8 cores. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets
 the length. A whole-macro run holds 3.58 GB, nearly all of it in the kit's expanded transistor
 subcircuits, so only six such runs fit in memory at once on 8 cores (design notes, "Memory of a
 kit device in ngspice"). The CPU table in the design notes shows where the time goes and the

@@ -88,8 +88,8 @@ Every row that ran is met.
 
 Open items, from signoff/pending:
 
-- ci_time: CI aims at 30 min and must end within 90 min on two cores (taskset -c 0,1). The clean-clone run of commit 00b621c, the first with every kit gate extracted from its layout, took 35.8 min on 8 cores, and the two-core run of f7d0466 took 114.8 min; the runs of 15fcfdf, e6710e1, af1b11e and 600aea6 took 38.6, 35.5, 35.5 and 32.0 min on 8 cores. A whole-macro run holds 3.58 GB, so the macro's configuration runs at most 6 benches at once on 8 cores, and on two cores the run lasts about half its CPU time; seven attempts are recorded (design notes, CPU time of CI)
-- ci_cpu: CI took 207.4 CPU-minutes (user plus system) in the run of commit 00b621c, 222.6 in the two-core run of f7d0466, and 217.4, 203.3, 202.3 and 180.7 in the runs of 15fcfdf, e6710e1, af1b11e and 600aea6, against the 200 that keep it within CI's 120 minutes on a 2-core machine; runs of one tree differ by up to 20% on this machine (design notes, CPU time of CI)
+- ci_time: CI aims at 30 min and must end within 90 min on two cores. The clean-clone run of commit 6f5c061 under taskset -c 0,1 took 108.8 min (SIGNOFF PASS on all five configurations), inside CI's 120 but 19 over the bar; the two-core run of f7d0466 took 114.8 min, and on 8 cores the runs of 00b621c, 15fcfdf, e6710e1, af1b11e and 600aea6 took 35.8, 38.6, 35.5, 35.5 and 32.0 min. A whole-macro run holds 3.58 GB, so the macro's configuration runs at most 6 benches at once on 8 cores, and on two cores the run lasts about half its CPU time; seven attempts are recorded (design notes, CPU time of CI)
+- ci_cpu: CI took 215.2 CPU-minutes (user plus system) in the two-core run of commit 6f5c061, 207.4 in the run of 00b621c, 222.6 in the two-core run of f7d0466, and 217.4, 203.3, 202.3 and 180.7 in the runs of 15fcfdf, e6710e1, af1b11e and 600aea6, against the 200 that keep it within CI's 120 minutes on a 2-core machine; runs of one tree differ by up to 20% on this machine (design notes, CPU time of CI)
 - review_K3_read_stage_table: the read at ss_cold is 0.13 ns slower on the drawn core than on the extracted column (CI runs of b7e25d8 and a064189), and no stage table from both runs' waveforms says which stage took it
 - review_K4_replica_timer_fault: signoff/replica_timer.toml has no planted layout fault, so a slip in the replica column is caught only where it breaks a macro row
 - review_K5_core_extracted_whole: the core's leaves are extracted one by one, so coupling between the array, the wordline drivers and the replica column is simulated nowhere and no LVS covers their joins, until the whole macro is drawn as one GDS
