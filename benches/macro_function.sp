@@ -1,10 +1,12 @@
 habsram16 macro function, 76 cycles at 50 MHz (checkerboard and solid words, stated input window)
 * Inputs reach the pins through sky130_fd_sc_hd__buf_2. Each one holds the level that an
-* edge samples only from 0.2 ns before to 0.5 ns after that edge at the sources, and the
-* opposite level everywhere else, so an input captured outside the stated window shows as a
-* bit error or a wrong wordline. vdd ramps from 0 and two cycles idle with cs low before the
-* test, so the cycle flop must clear itself from power-up. Two deselected cycles would write
-* if cs were captured outside the window.
+* edge samples only from 0.2 ns before to 0.5 ns after that edge at the pins (each less 3 ps,
+* with each source placed for its own driver's delay by the stimulus's first transient), and
+* the opposite level everywhere else, so an input captured outside the stated window shows as
+* a bit error or a wrong wordline. The post step measures the window that the pins saw. vdd
+* ramps from 0 and two cycles idle with cs low before the test, so the cycle flop must clear
+* itself from power-up. Two deselected cycles would write if cs were captured outside the
+* window.
 .include ../cells/bitcell_half.spice
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
@@ -64,15 +66,15 @@ cload15 dout15 0 10f
 * Device bypass skips re-evaluating devices whose terminals have not moved. It saved 19% of
 * the run and moved access_ns by less than 0.1% at tt and ss_cold (design notes).
 .options klu bypass=1
-.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.save v(clk) v(cs) v(we) v(addr3) v(addr2) v(addr1) v(addr0) v(din15) v(din14) v(din13) v(din12) v(din11) v(din10) v(din9) v(din8) v(din7) v(din6) v(din5) v(din4) v(din3) v(din2) v(din1) v(din0) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .control
-* The internal step is bounded at 2 ns, and the truncation error control takes small
-* steps at every edge. At tt access_ns was 1.7123 ns against 1.705 ns with a tenth of the
-* bound (design notes, time step of the macro benches). The table is written at the
-* simulator's own time points.
+* After the stimulus's first transient, which places the sources. The internal step is
+* bounded at 2 ns, and the truncation error control takes small steps at every edge. At tt
+* access_ns was 1.7123 ns against 1.705 ns with a tenth of the bound (design notes, time step
+* of the macro benches). The table is written at the simulator's own time points.
 tran 100p 1542n 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+wrdata macro.dat v(clk) v(cs) v(we) v(addr3) v(addr2) v(addr1) v(addr0) v(din15) v(din14) v(din13) v(din12) v(din11) v(din10) v(din9) v(din8) v(din7) v(din6) v(din5) v(din4) v(din3) v(din2) v(din1) v(din0) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .endc
 .end

@@ -48,6 +48,7 @@ BENCHES = [
     ("qcrit_aging", "signoff/habsram16.toml", None),
     ("column_sense", "signoff/habsram16.toml", 10),
     ("macro_startup", "signoff/habsram16.toml", None),
+    ("macro_window", "signoff/habsram16.toml", 0),
 ]
 
 

@@ -1,8 +1,8 @@
-"""Figures of macro_function from its waveform table.
+"""Figures of macro_function and macro_window from their waveform tables.
 
-python3 -m habsram.function function, run by signoff as the bench's post step in
-$SIGNOFF_DIR. The deck writes macro.dat with wrdata: one time column, then clk, dout0..dout15
-and wl0..wl15.
+python3 -m habsram.function function|window, run by signoff as the bench's post step in
+$SIGNOFF_DIR. The deck writes macro.dat with wrdata: one time column, then clk, the input pins
+cs, we, addr3..addr0 and din15..din0, dout15..dout0 and wl0..wl15.
 """
 
 import bisect
@@ -10,6 +10,7 @@ import os
 import sys
 
 from . import sequence
+from .stimulus import INPUTS
 
 DATA = "macro.dat"
 SAMPLE_BEFORE_END = 1e-9
@@ -84,6 +85,29 @@ def clock_edges(table, vdd, count):
     return edges
 
 
+def pin_window(table, vdd, edges):
+    """Widest setup and hold that the input pins saw, in ns, against the clk pin's edges.
+
+    In the window stimulus every input enters its sampled level before each edge and leaves it
+    after, and moves at most once more, at the falling clk edge, so its last vdd/2 crossing in
+    the half period before an edge is its arrival and its first one after is its departure.
+    """
+    time = table["time"]
+    reach = sequence.PERIOD / 2 - 1e-9
+    setup = hold = None
+    for name in INPUTS:
+        moves = crossings(time, column(table, name), vdd / 2)
+        for edge in edges:
+            before, after = within(moves, edge - reach, edge), within(moves, edge, edge + reach)
+            if not before or not after:
+                raise CheckError(f"{name} does not enter and leave its window at the clk edge "
+                                 f"at {edge:.4e} s")
+            arrival, departure = edge - before[-1][0], after[0][0] - edge
+            setup = arrival if setup is None else max(setup, arrival)
+            hold = departure if hold is None else max(hold, departure)
+    return setup * 1e9, hold * 1e9
+
+
 def check_function(table, vdd, cycles):
     """bit_errors, access and wordline pulse counts of the function sequence.
 
@@ -153,6 +177,7 @@ def check_function(table, vdd, cycles):
 
     if not access:
         raise CheckError("no dout edge was found in any read")
+    setup, hold = pin_window(table, vdd, edges)
     return {
         "bit_errors": bit_errors,
         "bits_checked": bits_checked,
@@ -164,6 +189,9 @@ def check_function(table, vdd, cycles):
         # every cycle of the stimulus holds its inputs only inside the stated window
         "window_bit_errors": bit_errors,
         "window_wrong_row_pulses": wrong_row_pulses + deselect_pulses,
+        # the widest window that the pins saw, which must not pass the stated one
+        "window_pin_setup_ns": setup,
+        "window_pin_hold_ns": hold,
     }
 
 
@@ -186,11 +214,12 @@ def run_post(program, data, check):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("function",):
-        print("usage: python3 -m habsram.function function", file=sys.stderr)
+    programs = {"function": sequence.function_sequence, "window": sequence.window_sequence}
+    if len(argv) != 1 or argv[0] not in programs:
+        print("usage: python3 -m habsram.function function|window", file=sys.stderr)
         return 2
-    return run_post("function", DATA,
-                    lambda table, vdd: check_function(table, vdd, sequence.function_sequence()))
+    cycles = programs[argv[0]]()
+    return run_post(argv[0], DATA, lambda table, vdd: check_function(table, vdd, cycles))
 
 
 if __name__ == "__main__":

@@ -9,10 +9,15 @@ IDLE_CYCLES = 2
 # The power and standby benches move their inputs this long after each rising clk edge
 INPUT_DELAY = 1.0e-9
 
-# macro_function holds each input at the level that an edge samples only inside the stated
-# window around that edge, and at the opposite level everywhere else
+# macro_function and macro_window hold each input at the level that an edge samples only inside
+# the stated window around that edge at the pins, and at the opposite level everywhere else
 WINDOW_SETUP = 0.2e-9
 WINDOW_HOLD = 0.5e-9
+
+# Each source is placed for its own driver's delay, measured in the same run, so that the pins
+# see the window. The sources aim this far inside it, so that the interpolation of the table
+# never shows a pin window wider than the stated one.
+WINDOW_GUARD = 20e-12
 
 CHECKERBOARD = (0xAAAA, 0x5555)
 
@@ -68,6 +73,28 @@ def function_sequence():
         Cycle("read", 11, 0xFFFF),
         Cycle("read", 6, memory[6]),
         Cycle("read", 9, memory[9]),
+    ]
+    return cycles
+
+
+def window_sequence():
+    """The short window program: 0xAAAA and 0x5555 written to words 0 and 15 over their
+    complements, read back, then a deselected cycle that would write word 0 if cs were captured
+    outside the window, and a read of word 0.
+
+    Words 0 and 15 move every address bit, every read after the first moves all 16 dout bits,
+    and every input leaves its sampled level outside the window of every edge.
+    """
+    cycles = [Cycle("idle", 0, 0xAAAA) for _ in range(IDLE_CYCLES)]
+    cycles += [
+        Cycle("write", 0, 0x5555),
+        Cycle("write", 15, 0xAAAA),
+        Cycle("write", 0, 0xAAAA),
+        Cycle("write", 15, 0x5555),
+        Cycle("read", 0, 0xAAAA),
+        Cycle("read", 15, 0x5555),
+        Cycle("deselect", 0, 0x5555),
+        Cycle("read", 0, 0xAAAA),
     ]
     return cycles
 

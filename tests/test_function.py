@@ -6,6 +6,20 @@ VDD = 1.8
 STEP = 50e-12
 
 
+def ramps(time, changes):
+    """Samples of a pin that takes each (time, level) change over one EDGE ramp."""
+    values, level, following = [], changes[0][1], changes[1:]
+    for t in time:
+        while following and t >= following[0][0] + stimulus.EDGE:
+            level = following.pop(0)[1]
+        if following and t > following[0][0]:
+            start, new = following[0]
+            values.append((level + (new - level) * (t - start) / stimulus.EDGE) * VDD)
+        else:
+            values.append(level * VDD)
+    return values
+
+
 def synthetic(cycles, access=3e-9, slow=None, wrong=None, missing=None, write_glitch=None,
               stray_write=None, extra_pulse=None):
     """A waveform table of an ideal macro that stores what it is given.
@@ -19,9 +33,7 @@ def synthetic(cycles, access=3e-9, slow=None, wrong=None, missing=None, write_gl
     stop = sequence.edge_time(len(cycles)) + 1e-9
     count = int(stop / STEP) + 1
     time = [index * STEP for index in range(count)]
-    last = sequence.edge_time(len(cycles))
-    clk = [VDD if (t - sequence.FIRST_EDGE) % sequence.PERIOD < sequence.PERIOD / 2
-           and sequence.FIRST_EDGE <= t < last else 0.0 for t in time]
+    clk = ramps(time, stimulus.clock_changes(len(cycles)))
 
     memory = {}
     level = [0] * sequence.BITS
@@ -50,6 +62,9 @@ def synthetic(cycles, access=3e-9, slow=None, wrong=None, missing=None, write_gl
             events[bit] += [(edge + 2e-9, 1 - level[bit]), (edge + 4e-9, level[bit])]
 
     table = {"time": time, "v(clk)": clk}
+    # input pins as the window stimulus places them, with ideal drivers
+    for name, changes in stimulus.window_changes(cycles).items():
+        table[f"v({name})"] = ramps(time, changes)
     for bit in range(sequence.BITS):
         values, current, pending = [], 0, sorted(events[bit])
         for t in time:
@@ -132,7 +147,8 @@ def level_at(changes, at):
 
 def test_window_stimulus(cycles):
     changes = stimulus.window_changes(cycles)
-    setup, hold = sequence.WINDOW_SETUP, sequence.WINDOW_HOLD
+    setup = sequence.WINDOW_SETUP - sequence.WINDOW_GUARD
+    hold = sequence.WINDOW_HOLD - sequence.WINDOW_GUARD
     margin = stimulus.EDGE / 2 + 1e-12
     for index, cycle in enumerate(cycles):
         edge = sequence.edge_time(index)
@@ -162,8 +178,13 @@ def test_window_stimulus_leaves_other_benches(tmp_path):
     assert "valid only" not in out.read_text()
 
 
-def test_clean_macro(cycles):
-    figures = function.check_function(synthetic(cycles), VDD, cycles)
+@pytest.fixture(scope="module")
+def clean(cycles):
+    return synthetic(cycles)
+
+
+def test_clean_macro(cycles, clean):
+    figures = function.check_function(clean, VDD, cycles)
     assert figures["bit_errors"] == figures["window_bit_errors"] == 0
     assert figures["bits_checked"] == 576
     assert figures["access_ns"] == pytest.approx(3.0, abs=0.06)
@@ -274,3 +295,119 @@ def test_missing_wordline_column_fails(cycles):
     del table["v(xdut.wl9)"]
     with pytest.raises(function.CheckError):
         function.check_function(table, VDD, cycles)
+
+
+def test_pin_window_is_measured(cycles, clean):
+    figures = function.check_function(clean, VDD, cycles)
+    setup = (sequence.WINDOW_SETUP - sequence.WINDOW_GUARD) * 1e9
+    hold = (sequence.WINDOW_HOLD - sequence.WINDOW_GUARD) * 1e9
+    assert figures["window_pin_setup_ns"] == pytest.approx(setup, abs=0.002)
+    assert figures["window_pin_hold_ns"] == pytest.approx(hold, abs=0.002)
+    assert figures["window_pin_setup_ns"] < 0.2 and figures["window_pin_hold_ns"] < 0.5
+
+
+def shifted(table, name, start, stop, shift):
+    """A copy of table whose pin name is moved by shift (s) between start and stop."""
+    time, values = table["time"], function.column(table, name)
+    moved = [function.value_at(time, values, t - shift) if start <= t < stop else value
+             for t, value in zip(time, values)]
+    return dict(table, **{f"v({name})": moved})
+
+
+def test_early_or_late_pin_widens_the_window(cycles, clean):
+    edge = sequence.edge_time(30)
+    # din3 arrives 0.1 ns early at one edge, or leaves 0.1 ns late
+    early = shifted(clean, "din3", edge - 1e-9, edge, -0.1e-9)
+    setup = (sequence.WINDOW_SETUP - sequence.WINDOW_GUARD + 0.1e-9) * 1e9
+    assert function.check_function(early, VDD, cycles)["window_pin_setup_ns"] == pytest.approx(
+        setup, abs=0.003)
+    late = shifted(clean, "we", edge, edge + 1e-9, 0.1e-9)
+    hold = (sequence.WINDOW_HOLD - sequence.WINDOW_GUARD + 0.1e-9) * 1e9
+    assert function.check_function(late, VDD, cycles)["window_pin_hold_ns"] == pytest.approx(
+        hold, abs=0.003)
+
+
+def test_pin_that_never_leaves_fails(cycles, clean):
+    edge = sequence.edge_time(40)
+    table = dict(clean)
+    time, values = table["time"], function.column(table, "addr2")
+    level = function.value_at(time, values, edge)
+    table["v(addr2)"] = [level if edge - 9.5e-9 <= t < edge + 9.5e-9 else value
+                         for t, value in zip(time, values)]
+    with pytest.raises(function.CheckError):
+        function.check_function(table, VDD, cycles)
+
+
+def test_missing_pin_column_fails(cycles, clean):
+    table = dict(clean)
+    del table["v(cs)"]
+    with pytest.raises(function.CheckError):
+        function.check_function(table, VDD, cycles)
+
+
+def test_window_program(cycles):
+    short = sequence.window_sequence()
+    kinds = [cycle.kind for cycle in short]
+    assert kinds[:2] == ["idle", "idle"] and kinds.count("deselect") == 1
+    memory = {}
+    previous = None
+    for index, cycle in enumerate(short):
+        if cycle.kind == "write":
+            # each pattern goes over its complement
+            if cycle.address in memory:
+                assert memory[cycle.address] ^ cycle.data == 0xFFFF
+            memory[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            assert memory[cycle.address] == cycle.data
+            if previous is not None:
+                assert previous ^ cycle.data == 0xFFFF
+            previous = cycle.data
+        elif cycle.kind == "deselect":
+            later = next(other for other in short[index + 1:] if other.kind == "read")
+            assert later.address == cycle.address and later.data ^ cycle.data == 0xFFFF
+    assert {cycle.address for cycle in short if cycle.kind == "write"} == {0, 15}
+    assert {cycle.data for cycle in short if cycle.kind == "write"} == {0xAAAA, 0x5555}
+
+
+def test_window_program_checks_clean_and_stray_write():
+    short = sequence.window_sequence()
+    figures = function.check_function(synthetic(short), VDD, short)
+    assert figures["window_bit_errors"] == figures["window_wrong_row_pulses"] == 0
+    deselect = next(index for index, cycle in enumerate(short) if cycle.kind == "deselect")
+    figures = function.check_function(synthetic(short, stray_write=deselect), VDD, short)
+    assert figures["window_bit_errors"] == 16 and figures["window_wrong_row_pulses"] == 1
+
+
+def test_window_sources_move_with_their_drivers():
+    text = stimulus.netlist(sequence.window_sequence(), window=True)
+    lines = text.splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[0].startswith("tran ") and control[-1] == "reset"
+    for edge in ("rise", "fall"):
+        for name in stimulus.INPUTS:
+            assert any(line.startswith(f"meas tran {name}_{edge}_delay trig v({name}_source)")
+                       and f"targ v({name}) " in line and f" {edge}=1 " in line
+                       for line in control)
+        # an entry moves with the fastest driver of its edge, an exit with the slowest
+        assert f"let entry_{edge}_skew = clk_driver_delay - vecmin({edge}_delays)" in control
+        assert f"let exit_{edge}_skew = clk_driver_delay - vecmax({edge}_delays)" in control
+    for name in stimulus.INPUTS:
+        source = next(line for line in lines if line.startswith(f"v{name}_source "))
+        assert "+entry_" in source and "+exit_" in source
+    clock = next(line for line in lines if line.startswith("vclk_source "))
+    assert "skew" not in clock
+
+
+def test_window_skews_follow_the_transition():
+    skew = stimulus.window_skew(sequence.FIRST_EDGE)
+    edge = sequence.edge_time(3)
+    assert skew(edge - 0.25e-9, True) == "entry_rise_skew"
+    assert skew(edge - 0.25e-9, False) == "entry_fall_skew"
+    assert skew(edge + 0.45e-9, True) == "exit_rise_skew"
+    assert skew(edge + 0.45e-9, False) == "exit_fall_skew"
+    # the move at the falling clk edge stays put
+    assert skew(edge + sequence.PERIOD / 2 - 0.05e-9, True) is None
+    points = stimulus.waveform([(0.0, 0), (edge - 0.25e-9, 1), (edge + 0.45e-9, 0)], skew).split()
+    assert points[2] == f"{{{(edge - 0.25e-9) * 1e9:.4f}n+entry_rise_skew}}"
+    assert points[4] == f"{{{(edge - 0.15e-9) * 1e9:.4f}n+entry_rise_skew}}"
+    assert points[6] == f"{{{(edge + 0.45e-9) * 1e9:.4f}n+exit_fall_skew}}"

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def test_stimuli_are_current(tmp_path):
-    for name in ("function", "power", "standby"):
+    for name in ("function", "window", "power", "standby"):
         out = tmp_path / f"{name}.sp"
         assert stimulus.main([name, str(out)]) == 0
         with open(os.path.join(ROOT, "benches", f"macro_{name}_stimulus.sp")) as handle:
