@@ -6,61 +6,37 @@ xclock clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_16
 * estimated wire capacitance until drawn, clock to 22 flops
 cclk_buf clk_buf vss 10f
 
-* hold buffers
-* Every input reaches its flop through a buf_2, about 0.2 ns at ss_cold. The flops clock 0.37 ns
-* after the clk pin through the clock buffer there, so without it an input that leaves 0.5 ns after
-* the edge was taken at its next level.
-xcs_hold cs vss vss vdd vdd cs_held sky130_fd_sc_hd__buf_2
-xwe_hold we vss vss vdd vdd we_held sky130_fd_sc_hd__buf_2
-xaddr3_hold addr3 vss vss vdd vdd addr3_held sky130_fd_sc_hd__buf_2
-xaddr2_hold addr2 vss vss vdd vdd addr2_held sky130_fd_sc_hd__buf_2
-xaddr1_hold addr1 vss vss vdd vdd addr1_held sky130_fd_sc_hd__buf_2
-xaddr0_hold addr0 vss vss vdd vdd addr0_held sky130_fd_sc_hd__buf_2
-xdin15_hold din15 vss vss vdd vdd din15_held sky130_fd_sc_hd__buf_2
-xdin14_hold din14 vss vss vdd vdd din14_held sky130_fd_sc_hd__buf_2
-xdin13_hold din13 vss vss vdd vdd din13_held sky130_fd_sc_hd__buf_2
-xdin12_hold din12 vss vss vdd vdd din12_held sky130_fd_sc_hd__buf_2
-xdin11_hold din11 vss vss vdd vdd din11_held sky130_fd_sc_hd__buf_2
-xdin10_hold din10 vss vss vdd vdd din10_held sky130_fd_sc_hd__buf_2
-xdin9_hold din9 vss vss vdd vdd din9_held sky130_fd_sc_hd__buf_2
-xdin8_hold din8 vss vss vdd vdd din8_held sky130_fd_sc_hd__buf_2
-xdin7_hold din7 vss vss vdd vdd din7_held sky130_fd_sc_hd__buf_2
-xdin6_hold din6 vss vss vdd vdd din6_held sky130_fd_sc_hd__buf_2
-xdin5_hold din5 vss vss vdd vdd din5_held sky130_fd_sc_hd__buf_2
-xdin4_hold din4 vss vss vdd vdd din4_held sky130_fd_sc_hd__buf_2
-xdin3_hold din3 vss vss vdd vdd din3_held sky130_fd_sc_hd__buf_2
-xdin2_hold din2 vss vss vdd vdd din2_held sky130_fd_sc_hd__buf_2
-xdin1_hold din1 vss vss vdd vdd din1_held sky130_fd_sc_hd__buf_2
-xdin0_hold din0 vss vss vdd vdd din0_held sky130_fd_sc_hd__buf_2
-
 * input flops
+* Each pin goes straight to its flop's D. The flops clock 0.17 to 0.37 ns after the clk pin through
+* the clock buffer, which the hold at the pins pays, and a gate ahead of D would add its delay to
+* the setup: a buf_2 there needed 0.25 ns of setup at the fnsp_cold crossing.
 * The address flops are the _2 size because their outputs feed the predecoders on the critical path.
-xwe_flop clk_buf we_held vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
-xaddr3_flop clk_buf addr3_held vss vss vdd vdd row_addr3 sky130_fd_sc_hd__dfxtp_2
-xaddr2_flop clk_buf addr2_held vss vss vdd vdd row_addr2 sky130_fd_sc_hd__dfxtp_2
-xaddr1_flop clk_buf addr1_held vss vss vdd vdd row_addr1 sky130_fd_sc_hd__dfxtp_2
-xaddr0_flop clk_buf addr0_held vss vss vdd vdd row_addr0 sky130_fd_sc_hd__dfxtp_2
-xdin15_flop clk_buf din15_held vss vss vdd vdd data15 sky130_fd_sc_hd__dfxtp_1
-xdin14_flop clk_buf din14_held vss vss vdd vdd data14 sky130_fd_sc_hd__dfxtp_1
-xdin13_flop clk_buf din13_held vss vss vdd vdd data13 sky130_fd_sc_hd__dfxtp_1
-xdin12_flop clk_buf din12_held vss vss vdd vdd data12 sky130_fd_sc_hd__dfxtp_1
-xdin11_flop clk_buf din11_held vss vss vdd vdd data11 sky130_fd_sc_hd__dfxtp_1
-xdin10_flop clk_buf din10_held vss vss vdd vdd data10 sky130_fd_sc_hd__dfxtp_1
-xdin9_flop clk_buf din9_held vss vss vdd vdd data9 sky130_fd_sc_hd__dfxtp_1
-xdin8_flop clk_buf din8_held vss vss vdd vdd data8 sky130_fd_sc_hd__dfxtp_1
-xdin7_flop clk_buf din7_held vss vss vdd vdd data7 sky130_fd_sc_hd__dfxtp_1
-xdin6_flop clk_buf din6_held vss vss vdd vdd data6 sky130_fd_sc_hd__dfxtp_1
-xdin5_flop clk_buf din5_held vss vss vdd vdd data5 sky130_fd_sc_hd__dfxtp_1
-xdin4_flop clk_buf din4_held vss vss vdd vdd data4 sky130_fd_sc_hd__dfxtp_1
-xdin3_flop clk_buf din3_held vss vss vdd vdd data3 sky130_fd_sc_hd__dfxtp_1
-xdin2_flop clk_buf din2_held vss vss vdd vdd data2 sky130_fd_sc_hd__dfxtp_1
-xdin1_flop clk_buf din1_held vss vss vdd vdd data1 sky130_fd_sc_hd__dfxtp_1
-xdin0_flop clk_buf din0_held vss vss vdd vdd data0 sky130_fd_sc_hd__dfxtp_1
+xwe_flop clk_buf we vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
+xaddr3_flop clk_buf addr3 vss vss vdd vdd row_addr3 sky130_fd_sc_hd__dfxtp_2
+xaddr2_flop clk_buf addr2 vss vss vdd vdd row_addr2 sky130_fd_sc_hd__dfxtp_2
+xaddr1_flop clk_buf addr1 vss vss vdd vdd row_addr1 sky130_fd_sc_hd__dfxtp_2
+xaddr0_flop clk_buf addr0 vss vss vdd vdd row_addr0 sky130_fd_sc_hd__dfxtp_2
+xdin15_flop clk_buf din15 vss vss vdd vdd data15 sky130_fd_sc_hd__dfxtp_1
+xdin14_flop clk_buf din14 vss vss vdd vdd data14 sky130_fd_sc_hd__dfxtp_1
+xdin13_flop clk_buf din13 vss vss vdd vdd data13 sky130_fd_sc_hd__dfxtp_1
+xdin12_flop clk_buf din12 vss vss vdd vdd data12 sky130_fd_sc_hd__dfxtp_1
+xdin11_flop clk_buf din11 vss vss vdd vdd data11 sky130_fd_sc_hd__dfxtp_1
+xdin10_flop clk_buf din10 vss vss vdd vdd data10 sky130_fd_sc_hd__dfxtp_1
+xdin9_flop clk_buf din9 vss vss vdd vdd data9 sky130_fd_sc_hd__dfxtp_1
+xdin8_flop clk_buf din8 vss vss vdd vdd data8 sky130_fd_sc_hd__dfxtp_1
+xdin7_flop clk_buf din7 vss vss vdd vdd data7 sky130_fd_sc_hd__dfxtp_1
+xdin6_flop clk_buf din6 vss vss vdd vdd data6 sky130_fd_sc_hd__dfxtp_1
+xdin5_flop clk_buf din5 vss vss vdd vdd data5 sky130_fd_sc_hd__dfxtp_1
+xdin4_flop clk_buf din4 vss vss vdd vdd data4 sky130_fd_sc_hd__dfxtp_1
+xdin3_flop clk_buf din3 vss vss vdd vdd data3 sky130_fd_sc_hd__dfxtp_1
+xdin2_flop clk_buf din2 vss vss vdd vdd data2 sky130_fd_sc_hd__dfxtp_1
+xdin1_flop clk_buf din1 vss vss vdd vdd data1 sky130_fd_sc_hd__dfxtp_1
+xdin0_flop clk_buf din0 vss vss vdd vdd data0 sky130_fd_sc_hd__dfxtp_1
 
 * cycle flop
 * Set by a clock edge with cs high and cleared by done, so an edge starts at most one access
 * and a flop that powers up set clears itself through the replica.
-xcycle clk_buf cs_held done_n vss vss vdd vdd active sky130_fd_sc_hd__dfrtp_1
+xcycle clk_buf cs done_n vss vss vdd vdd active sky130_fd_sc_hd__dfrtp_1
 
 * wordline enable
 * inv_2 and nor2_1 follow the inverter and nor2 of the predecoder, and the buffer puts wl_enable
