@@ -28,6 +28,7 @@ AGED_CASES = ["1a", "1b", "2a"]
 WHOLE_MACRO = ("extracted core, extracted kit gates", {"configured", "extracted"})
 NETLISTS = {
     "macro_function": WHOLE_MACRO,
+    "macro_window": WHOLE_MACRO,
     "macro_power": WHOLE_MACRO,
     "macro_standby": WHOLE_MACRO,
     "macro_startup": WHOLE_MACRO,
@@ -74,6 +75,19 @@ QUANTITIES = {
     "bist_route": "March C- controller after the flow, routing violations",
     "setup_time": "bit errors with every input valid only inside the stated window",
     "hold_time": "wrong-row and deselected wordline pulses under the stated window",
+    "window_pin_setup": "widest setup that any input had at its pin, macro_function",
+    "window_pin_hold": "widest hold that any input had at its pin, macro_function",
+    "window_bit_errors_fnsp_cold": "bit errors under the stated window, macro_window, fnsp_cold",
+    "window_wrong_row_fnsp_cold": ("wrong-row and deselected wordline pulses under the stated "
+                                   "window, macro_window, fnsp_cold"),
+    "window_pin_setup_fnsp_cold": "widest setup at the pins, macro_window, fnsp_cold",
+    "window_pin_hold_fnsp_cold": "widest hold at the pins, macro_window, fnsp_cold",
+    "window_bit_errors_mismatch": ("bit errors under the stated window, macro_window, two "
+                                   "mismatch samples"),
+    "window_wrong_row_mismatch": ("wrong-row and deselected wordline pulses under the stated "
+                                  "window, macro_window, two mismatch samples"),
+    "window_pin_setup_mismatch": "widest setup at the pins, macro_window, two mismatch samples",
+    "window_pin_hold_mismatch": "widest hold at the pins, macro_window, two mismatch samples",
     "aged_ratio_robust": "aged over fresh critical charge, the cell's own target",
     "aging_shift_covers_drop": "pull-up saturation current drop for the 60 mV aging shift",
     "access_over_pull_up": "access device over pull-up saturation current",
@@ -636,8 +650,12 @@ def write_document(context):
     add("")
     add(
         "In macro_function every input holds the level that an edge samples only from 0.2 ns "
-        "before to 0.5 ns after that edge, and sits at the opposite level for the rest of the "
-        "cycle. Deselected cycles put a write on the pins outside the window, which a later "
+        "before to 0.5 ns after that edge at the pins, and sits at the opposite level for the "
+        "rest of the cycle. Each deck measures its drivers' delays in a first transient and "
+        "places the sources for them, aiming 20 ps inside the window, and the setup and hold "
+        "columns give the widest that any input had at its pin. macro_window runs the same "
+        "program in ten cycles at the fnsp_cold crossing and on two mismatch samples at "
+        "ss_cold. Deselected cycles put a write on the pins outside the window, which a later "
         "read would show if cs were captured late, and solid words are written and read beside "
         "the checkerboards. The window columns count the bit errors and the wordline pulses on "
         "a wrong row or in a deselected cycle under that stimulus. Read access is the latest "
@@ -648,10 +666,12 @@ def write_document(context):
     timing = []
     for corner in corners:
         name = corner["name"]
-        timing.append([name, *corner_text(corner), f"{context['setup'][name]:g}",
+        timing.append([name, *corner_text(corner), f"{context['pin_setup'][name]:.3f}",
+                       f"{context['pin_hold'][name]:.3f}", f"{context['setup'][name]:g}",
                        f"{context['hold'][name]:g}", f"{context['access'][name]:.3f}"])
-    add(table(["Corner", "Process", "Supply", "Temperature", "Window bit errors",
-               "Window wrong-row pulses", "Read access (ns)"], timing))
+    add(table(["Corner", "Process", "Supply", "Temperature", "Setup at the pins (ns)",
+               "Hold at the pins (ns)", "Window bit errors", "Window wrong-row pulses",
+               "Read access (ns)"], timing))
     add("")
     add(
         "The macro benches keep ngspice's default truncation error, which makes the access "
@@ -818,6 +838,8 @@ def build(run, run_name, out=DOC, config=CONFIG, pending=PENDING):
         pending=read_pending(pending),
         setup=by_corner(values, "setup_time", names),
         hold=by_corner(values, "hold_time", names),
+        pin_setup=by_corner(values, "window_pin_setup", names),
+        pin_hold=by_corner(values, "window_pin_hold", names),
         access=access,
         qcrit=qcrit,
         aged_ratio=min(figures["aged_ratio"] for figures in qcrit.values()),
