@@ -1221,12 +1221,60 @@ the pin 0.64 ns after it, before the flops clocked. The searches on the same tre
 sh1) gave a hold of 0.393 ns at ss_cold and 0.234 ns at ff_hot and a setup of -0.123 and
 -0.019 ns, all taken at the pins, so the flops wanted their data late.
 
-Each input now reaches its flop through a buf_2 (cells/control.spice), about 0.2 ns at ss_cold
-and 0.09 ns at ff_hot. The same searches (run sh2) then gave a hold of 0.155 ns at ss_cold and
-0.137 ns at ff_hot and a setup of 0.125 and 0.106 ns, within the stated 0.2 and 0.5 ns with the
-window now near its middle. A buf_1 (0.165 ns at ss_cold) would leave less room for the
-source-timed window of macro_function, in which the clk pin lags the inputs' pins by about
-0.2 ns, and dlygate4sd1_1 (0.44 ns) would push setup past 0.2 ns.
+Each input then reached its flop through a buf_2 (cells/control.spice of 417d4bb), about
+0.2 ns at ss_cold and 0.09 ns at ff_hot. The same searches (run sh2) then gave a hold of
+0.155 ns at ss_cold and 0.137 ns at ff_hot and a setup of 0.125 and 0.106 ns. The failure came
+from the bench, whose window was timed at the sources while its clk pin lagged the inputs'
+pins by about 0.2 ns, and the buffers were taken out again once the window was placed at the
+pins ("Setup lost to the input buffers").
+
+Setup lost to the input buffers
+-------------------------------
+
+A buf_2 ahead of each input flop delays D by 0.1 to 0.2 ns, which the setup pays. A reading of
+the circuit of 1acdac6 with the window applied at the pins reported bit errors at the fnsp_cold
+crossing and on a mismatch sample at ss_cold with 0.197 ns of setup at the pins. macro_function
+could not show it: its window was timed at the sources of the bench's buf_2 drivers, and the
+clk driver, which also clocks the 16 dout load flops, put the clk pin 0.34 ns after its source
+at fnsp_cold and ss_cold against 0.11 to 0.22 ns for the inputs, so the pins saw up to 0.24 ns
+more setup and as much less hold than the port table states. It also ran only at the five
+corners with nominal devices, and macro_startup, which the crossings run, moves its inputs half
+a period after each edge.
+
+The window stimuli now place their sources for the drivers (habsram/stimulus.py). A first
+transient to just past the first edge measures every driver's rising and falling delay, and
+alterparam and reset move the sources before the full transient: an entry into the window by
+the clk driver's delay less the fastest input driver's for its edge, an exit by the clk
+driver's delay less the slowest's, so that no pin sees more than the stated window. A shift
+for each input gave 6662 time points on a mismatch sample at ss_cold against 1184 with the four
+shared shifts, since every distinct source corner is a breakpoint. The table's points lie up
+to 150 ps apart at the edges, and pin crossings read from it moved by up to 17 ps, so the
+sources aim 20 ps inside the window; the post step reads the widest setup and hold at the pins
+(rows window_pin_setup and window_pin_hold). macro_window runs the program in ten cycles for
+the fnsp_cold crossing and two mismatch samples at ss_cold, the fewest that signoff takes.
+
+On the circuit with the buffers (runs of ``signoff sim signoff/habsram16.toml macro_window``
+on 9f55b5e's benches) macro_window gave no bit error and no wrong row at fnsp_cold (0.179 ns of
+setup and 0.486 ns of hold at the pins) and on both mismatch samples at ss_cold (0.177 / 0.479
+and 0.174 / 0.486 ns). Copies of the fnsp_cold run with time points forced every 20 ps around
+each edge (0.180 / 0.480 ns) and with a 20 ps step bound (0.174 / 0.486 ns) gave none either,
+so these benches did not reproduce the reported bit errors. control alone at fnsp_cold, with
+its kit gates extracted, a falling addr0 at the pin and a 5 ps step bound, shows the cost of
+the buffer: the flop took the 0 with 0.15 ns of setup at the pins and kept its 1 with 0.10 ns,
+while without the buffer it took the 0 with none. The buffers were added for the source-timed
+window's hold, which the pins no longer see, so they are gone and each pin goes straight to its
+flop's D.
+
+Without them macro_window gave no bit error and no wrong row at fnsp_cold (0.175 / 0.489 ns at
+the pins), at ss_cold (0.175 / 0.479 ns) and on both ss_cold mismatch samples (0.177 / 0.481
+and 0.179 / 0.486 ns), and macro_function at tt read every bit (0.180 / 0.478 ns, access
+1.967 ns). The CI run of 259628e and the crossings give the rest (README, "Results").
+
+A whole-macro run now holds 3.46 to 3.53 GiB (``ps`` during that CI run), against 3.33 GiB
+before, since the decks also save the input pins, and six such runs beside the array's bench
+(2.0 GiB) would fill the 23.5 GiB of an 8-core machine; six beside other simulations here lost
+one to the kernel. ``make check`` gives the macro's configuration one core for each 4.0 GiB of
+memory (five on such a machine, two on two cores as before).
 
 Sense output settled before sense_enable at ff_hot
 --------------------------------------------------
@@ -1257,6 +1305,11 @@ ff_hot, so it is recorded here and in doc/power_corners.csv, not mended. That ru
 before the target copied its table, so doc/power_corners.csv was copied from the run's
 values.csv by hand, and the target now copies it whatever the rows say.
 
+Without the input buffers (``make power-corners POWER_CORNERS_JOBS=2`` on the circuits of
+79316dc, 33 minutes and 61.4 CPU-minutes beside other simulations) the sweep gives 216.5 uA at
+tt and 257.5 uA at ff_hot, 3.8 and 4.3 uA less, and a standby leakage of 0.676 uA at ff_hot.
+ff_hot stays over 250 uA, recorded and not mended.
+
 CPU time of CI
 --------------
 
@@ -1277,6 +1330,7 @@ cores for the time given. The last line is ``/usr/bin/time`` around the whole of
 Bench                      Budget  6f5c061  00b621c  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
 =========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  ========
 macro_function             80      92.2     87.0     91.2     75.5     87.8     67.8     77.2     86.4     89
+macro_window               15      \-       \-       \-       \-       \-       \-       \-       \-       \-
 column_sense               50      53.6     52.3     51.8     43.0     55.9     40.4     43.3     53.9     71
 model_check                15      21.0     14.8     14.8     12.6     15.9     13.4     15.8     16.7     35
 macro_startup              8       9.2      8.0      8.3      6.4      8.6      6.4      7.8      7.7      13

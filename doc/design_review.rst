@@ -310,7 +310,7 @@ The drawn core was read once more as a designer and a new user would read it (ne
 configurations, the pending list, the README, and a clean clone's CI held to two cores),
 together with the plan for the whole macro and its views. That gave K1 to K12 in the fourth
 table. L1 was found later by reading a whole-macro read whose kit gates came from their own
-layouts. The plan for the whole macro is not built, so K5 and K8 to K12 stand on
+layouts, and L2 by applying the window at the pins. The plan for the whole macro is not built, so K5 and K8 to K12 stand on
 signoff/pending with K3 and K4.
 
 .. list-table::
@@ -403,3 +403,9 @@ signoff/pending with K3 and K4.
      - major
      - Every bench takes extracted kit gates. latch_n is a nor2_4.
      - model_access_drawn_gates, tests/test_kit_gates.py
+   * - L2
+     - macro_function timed its window at the drivers' sources (0.2 ns less hold at the pins);
+       the input buffers added for it cost setup.
+     - major
+     - Sources placed for their drivers; no input buffers.
+     - macro_function and macro_window window rows

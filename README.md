@@ -50,16 +50,25 @@ cycles with cs low before its test, and no wordline pulse occurs in those cycles
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 cs, we, addr and din must be stable from 0.2 ns before to 0.5 ns after the rising clk edge at
-the pins. CI checks this window in macro_function at every corner. Each input of its stimulus
-holds the level that an edge samples only from 0.2 ns before to 0.5 ns after that edge, timed
-at the sources of the bench's sky130_fd_sc_hd__buf_2 drivers, and sits at the opposite level
-everywhere else. All inputs move together at the window's ends and at the falling clk edge.
-Besides the checkerboards, the test writes and reads the solid words 0x0000 and 0xFFFF, and
-two deselected cycles hold cs and we high outside the window, so that a cs captured late or
-early would write a word that a later read checks. An input captured outside the window shows
-as a bit error (row setup_time) or as a wordline pulse on a row other than the addressed one or
-in a deselected cycle (row hold_time). macro_power and macro_standby move their inputs 1 ns
-after each edge.
+the pins. CI checks this window at the pins in macro_function at every corner, and in
+macro_window, the same program in ten cycles, at the fnsp_cold crossing (fnsp_hot's process,
+-40 C, 1.62 V) and on two mismatch samples at ss_cold. Each input of their stimulus holds the
+level that an edge samples only inside the window and sits at the opposite level everywhere
+else. The bench's sky130_fd_sc_hd__buf_2 drivers delay each pin by their own amount, the clk
+driver most, since it also clocks the 16 dout load flops, so each deck first runs a transient to
+just past the first edge, measures every driver's rising and falling delay there, and moves the
+sources before the full transient: an entry into the window by the clk driver's delay less the
+fastest input driver's for its edge, an exit by the clk driver's delay less the slowest's. The
+sources aim 20 ps inside the window, because the pin crossings read from the simulator's time
+points move by up to 17 ps, and the post step reads from the pins the widest setup and hold
+that any input had (rows window_pin_setup and window_pin_hold, at most 0.2 and 0.5 ns). The
+pins therefore see 0.175 to 0.2 ns of setup and 0.475 to 0.5 ns of hold. Besides the
+checkerboards, macro_function writes and reads the solid words 0x0000 and 0xFFFF, and two
+deselected cycles hold cs and we high outside the window, so that a cs captured late or early
+would write a word that a later read checks (one such cycle in macro_window). An input captured
+outside the window shows as a bit error (row setup_time) or as a wordline pulse on a row other
+than the addressed one or in a deselected cycle (row hold_time). macro_power and macro_standby
+move their inputs 1 ns after each edge.
 
 The setup and hold searches (benches setup_search and hold_search, `make setup-hold`) find each
 input group's setup and hold for either data edge on the whole macro. An input counts as
@@ -67,14 +76,15 @@ captured only when the access is correct: the right word written, the right dout
 wordline above 10% of vdd. The searches take about 54 CPU-minutes over the five corners, so
 they stay out of CI, and sweeps/setup_hold.toml adds them to the project's configuration.
 doc/setup_hold.csv holds their last run, `make setup-hold SETUP_HOLD_JOBS=1` on the circuits
-and benches of commit 417d4bb: a worst setup of 0.125 ns (ss_cold) and a worst hold of
-0.199 ns (fnsp_hot), found to 0.12 ns, within the port table's 0.2 and 0.5 ns. The run took
-51 minutes and 50.8 CPU-minutes beside other simulations. Its figures are the pin offsets of
-the trial edges that passed. The searches take the column and the replica leaves extracted, the
-array as 16 copies of the extracted column, the wordline drivers from their schematic and the
-kit gates extracted from their layouts. Each input reaches its flop through a buf_2 of about
-0.2 ns at ss_cold, which sets the window near its middle (design notes, "Input hold on the
-drawn gates").
+and benches of commit 79316dc: a worst setup of -0.009 ns (fnsp_hot) and a worst hold of
+0.393 ns (ss_cold), found to 0.12 ns, within the port table's 0.2 and 0.5 ns. The run took 78
+minutes beside other simulations; its CPU time was not measured. Its figures are the pin
+offsets of the trial edges that passed. The searches take the column and the replica leaves
+extracted, the array as 16 copies of the extracted column, the wordline drivers from their
+schematic and the kit gates extracted from their layouts. Each pin goes straight to its flop's
+D, and the flops clock through the clock buffer after the clk pin, so an input may arrive a
+little after the edge and must be held longer (design notes, "Setup lost to the input
+buffers").
 
 ## Bitcell
 
@@ -182,9 +192,11 @@ gates from the kit's SPICE, which has no junction areas):
 
 The kit gates' junctions and in-cell wiring add 0.6 ns to the read at ss_cold, most of it in
 the row path (design notes, "Kit gates without their layouts"). They also took the output
-latch's latch_n from a nor2_1 to a nor2_4 and put a buf_2 ahead of every input flop (design
-notes, "Falling dout behind a nor2_1" and "Input hold on the drawn gates"). The supply current
-rises with the gates' junctions and the 22 input buffers, and standby with their leakage.
+latch's latch_n from a nor2_1 to a nor2_4 (design notes, "Falling dout behind a nor2_1"). A
+buf_2 put ahead of every input flop for the hold of a window timed at the drivers' sources cost
+setup once the window was placed at the pins, and is gone (design notes, "Input hold on the
+drawn gates" and "Setup lost to the input buffers"). The supply current rises with the gates'
+junctions, and standby with their leakage.
 
 The read is 0.13 ns slower at ss_cold. At tt the array alone made it 16 ps faster and the
 drawn drivers and replica leaves 40 ps slower (design notes, "Macro benches on the drawn
@@ -271,18 +283,21 @@ the macro benches"). model_check runs at a tight truncation error, and its whole
 at ss_cold takes 3.172 ns against macro_function's 3.366 ns in the same run. model_check's
 read has 16 copies of the extracted column in place of the extracted array.
 
-Two recorded sweeps outside CI were run again on the circuits and benches of commit b8c4664
-(the circuits of 417d4bb), with the drawn core and the kit gates extracted in their
-whole-macro benches. doc/power_corners.csv (`make power-corners POWER_CORNERS_JOBS=3`, 17
-minutes and 45.3 CPU-minutes) gives a supply current of 190.0 (ss_cold) to 261.8 uA (ff_hot)
-and a standby leakage of 0.015 (ss_cold) to 0.707 uA (ff_hot). The current at ff_hot is over
-the 250 uA that the specification states at the typical corner alone (design notes, "Supply
-current at the fast corner"). doc/crossings.rst (`make crossings`, 43.5 minutes and 57.4
-CPU-minutes) runs each block's shortest bench at the temperature and supply crossings beyond
-the five corners, and every row holds at every crossing. The aging calibration, whose 10% drop
-the specification places at the slow corner and 1.62 V alone, gives 10.9 to 19.7% there, where
-the first cell's column missed it at two crossings. The standby figure holds the kit gates'
-junction leakage as their extracted layouts give it.
+Two recorded sweeps outside CI were run again on the circuits without the input buffers, with
+the drawn core and the kit gates extracted in their whole-macro benches. doc/power_corners.csv
+(`make power-corners POWER_CORNERS_JOBS=2` on the circuits and benches of 79316dc, 33 minutes
+and 61.4 CPU-minutes beside other simulations) gives a supply current of 186.9 (ss_cold) to
+257.5 uA (ff_hot) and a standby leakage of 0.015 (ss_cold) to 0.676 uA (ff_hot). The current
+at ff_hot is over the 250 uA that the specification states at the typical corner alone (design
+notes, "Supply current at the fast corner"). doc/crossings.rst (`make crossings`, run in parts
+with `--only` and `--crossing` beside other simulations on the circuits and benches of
+bc3341f; its time was not measured) runs each block's shortest bench at the temperature and
+supply crossings beyond the five corners, macro_window among them, which applies the stated
+window at the pins. Every row holds at every crossing: no bit error and no wrong row under
+the window, with 0.175 to 0.182 ns of setup and 0.478 to 0.490 ns of hold at the pins. The
+aging calibration, whose 10% drop the specification places at the slow corner and 1.62 V
+alone, gives 10.9 to 19.7% there, where the first cell's column missed it at two crossings.
+The standby figure holds the kit gates' junction leakage as their extracted layouts give it.
 
 CI's time is over both of its aims, and both stand on `signoff/pending` (ci_time and ci_cpu),
 which CI prints. CI may run on a machine with two cores, where it must end within 90 minutes.
@@ -290,8 +305,9 @@ The clean-clone run of commit 6f5c061 under `taskset -c 0,1` ended SIGNOFF PASS 
 configurations in 108.8 minutes and 215.2 CPU-minutes, with the same values.csv as the signoff
 run of 417d4bb. That is inside CI's 120 minutes and 19 over the 90-minute bar. The run of
 00b621c took 35.8 minutes and 207.4 CPU-minutes on 8 cores. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets
-the length. A whole-macro run holds 3.58 GB, nearly all of it in the kit's expanded transistor
-subcircuits, so only six such runs fit in memory at once on 8 cores (design notes, "Memory of a
+the length. A whole-macro run holds 3.46 to 3.53 GiB, nearly all of it in the kit's expanded
+transistor subcircuits, so only five such runs fit in memory at once on 8 cores beside the
+array's bench (design notes, "Memory of a
 kit device in ngspice"). The CPU table in the design notes shows where the time goes and the
 attempts made on it.
 
@@ -418,7 +434,7 @@ wall time.
 | Command | What it does |
 |---|---|
 | `make macro` | the whole macro at the typical corner, 76 cycles with every input valid only in the stated window, with its figures |
-| `make check` | draws the core's blocks, then the unit tests and `signoff run` on every configuration in signoff/, side by side, the macro's on one core for each 3.6 GiB of memory |
+| `make check` | draws the core's blocks, then the unit tests and `signoff run` on every configuration in signoff/, side by side, the macro's on one core for each 4.0 GiB of memory |
 | `make layout` | draws the column, the array, the wordline driver and the replica timer's two leaves with Magic into build/layout, and fails on a DRC error |
 | `make column-lvs` | extracts the column and runs its LVS through `signoff extract` |
 | `make column-pex` | the column's capacitance extraction, build/extracted/column.spice |
