@@ -1326,32 +1326,37 @@ wall time of each run folder (first to last file) summed over the bench's runs. 
 two Qcrit searches run beside its decks and are not in its column, and the flow uses two
 cores for the time given. The last line is ``/usr/bin/time`` around the whole of .ci/run.
 
-=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  ========
-Bench                      Budget  6f5c061  00b621c  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
-=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  ========
-macro_function             80      92.2     87.0     91.2     75.5     87.8     67.8     77.2     86.4     89
-macro_window               15      \-       \-       \-       \-       \-       \-       \-       \-       \-
-column_sense               50      53.6     52.3     51.8     43.0     55.9     40.4     43.3     53.9     71
-model_check                15      21.0     14.8     14.8     12.6     15.9     13.4     15.8     16.7     35
-macro_startup              8       9.2      8.0      8.3      6.4      8.6      6.4      7.8      7.7      13
-setup_search, hold_search  0       0        0        0        0        0        0        0        0        75
-qcrit_fresh                6       7.1      5.8      5.3      5.1      4.8      5.0      5.1      8.9      \-
-qcrit_aging                3       2.7      2.5      2.7      2.6      2.3      2.2      2.4      3.9      \-
-cell_snm, cell_write       7       6.5      5.9      6.3      5.8      5.7      4.8      5.1      7.1      \-
-aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
-macro_power                6       6.5      5.9      5.8      4.8      5.9      4.4      5.5      5.6      \-
-macro_standby              4       3.8      3.9      3.9      3.5      3.8      3.0      3.6      3.6      \-
-bist, bist_reset, flow     4       3.2      1.9      1.9      1.4      1.6      1.4      1.6      1.8      \-
-planted faults             12      6.3      4.1      11.4     8.8      10.9     8.9      10.5     11.7     \-
-array.toml                 7       20.8     9.4      8.9      6.8      9.6      \-       \-       \-       \-
-wordline_driver.toml,      3       7.5      2.4      2.6      2.4      3.0      1.5      1.5      1.5      \-
-replica_timer.toml,
-column.toml, unit tests
-the rest, together         \-      \-       \-       \-       \-       \-       \-       \-       \-       about 35
-whole of .ci/run           200     215.2    207.4    217.4    180.7    218.6    163.8    184.6    215.2    318
-=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  ========
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ========
+Bench                      Budget  259628e  6f5c061  00b621c  15fcfdf  600aea6  a064189  1087a06  b7e25d8  b2bab13  ec0936b
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ========
+macro_function             80      133.2    92.2     87.0     91.2     75.5     87.8     67.8     77.2     86.4     89
+macro_window               15      12.6     \-       \-       \-       \-       \-       \-       \-       \-       \-
+column_sense               50      72.8     53.6     52.3     51.8     43.0     55.9     40.4     43.3     53.9     71
+model_check                15      26.8     21.0     14.8     14.8     12.6     15.9     13.4     15.8     16.7     35
+macro_startup              8       10.5     9.2      8.0      8.3      6.4      8.6      6.4      7.8      7.7      13
+setup_search, hold_search  0       0        0        0        0        0        0        0        0        0        75
+qcrit_fresh                6       9.0      7.1      5.8      5.3      5.1      4.8      5.0      5.1      8.9      \-
+qcrit_aging                3       4.0      2.7      2.5      2.7      2.6      2.3      2.2      2.4      3.9      \-
+cell_snm, cell_write       7       8.5      6.5      5.9      6.3      5.8      5.7      4.8      5.1      7.1      \-
+aging_calibration          0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     <0.1     \-
+macro_power                6       8.3      6.5      5.9      5.8      4.8      5.9      4.4      5.5      5.6      \-
+macro_standby              4       4.7      3.8      3.9      3.9      3.5      3.8      3.0      3.6      3.6      \-
+bist, bist_reset, flow     4       3.8      3.2      1.9      1.9      1.4      1.6      1.4      1.6      1.8      \-
+planted faults             12      5.4      6.3      4.1      11.4     8.8      10.9     8.9      10.5     11.7     \-
+array.toml                 7       13.8     20.8     9.4      8.9      6.8      9.6      \-       \-       \-       \-
+wordline_driver.toml,      3       9.7      7.5      2.4      2.6      2.4      3.0      1.5      1.5      1.5      \-
+replica_timer.toml,         
+column.toml, unit tests         
+the rest, together         \-      \-       \-       \-       \-       \-       \-       \-       \-       \-       about 35
+whole of .ci/run           200     308.6    215.2    207.4    217.4    180.7    218.6    163.8    184.6    215.2    318
+=========================  ======  =======  =======  =======  =======  =======  =======  =======  =======  =======  ========
 
-The 6f5c061 column is the run under ``taskset -c 0,1``. All configurations share the two
+The 259628e column is the two-core run with macro_window's three runs (fnsp_cold and two
+mismatch samples at ss_cold) and the placement transient and reset in every window deck,
+which came with the window at the pins ("Setup lost to the input buffers"). It ran beside the
+setup and hold searches, the crossings and the power sweep on the other six cores, which share
+the memory bus, so its times are inflated by an amount that was not measured. The 6f5c061
+column is the run under ``taskset -c 0,1``. All configurations share the two
 cores there, so each run folder's wall time holds its waits as well, which is why the small
 configurations and model_check read higher than on 8 cores. Its whole is ``/usr/bin/time``.
 

@@ -257,7 +257,8 @@ def read_figures(path, names):
 
 
 def corner_of(where, corners):
-    corner = where.split(",")[0].strip()
+    # a row held at a crossing names its corner and then its temperature and supply
+    corner = where.split(",")[0].strip().split(" ")[0]
     if corner not in corners:
         raise DatasheetError(f"values.csv: {where!r} names no corner")
     return corner

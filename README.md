@@ -179,16 +179,16 @@ The macro benches on 16 copies of the extracted column, on the extracted core, a
 extracted core with the kit gates extracted from their layouts (the first two took the kit
 gates from the kit's SPICE, which has no junction areas):
 
-| Figure | Limit | Extracted column, CI run of b7e25d8 | Extracted core, CI run of a064189 | Extracted core and kit gates, signoff run of 417d4bb |
+| Figure | Limit | Extracted column, CI run of b7e25d8 | Extracted core, CI run of a064189 | Extracted core and kit gates, CI run of 259628e |
 |---|---|---|---|---|
-| read_access, clk to dout (worst, ss_cold) | 5 ns | 2.641 ns | 2.770 ns | 3.366 ns |
-| read_access at tt | | 1.598 ns | 1.622 ns | 1.970 ns |
+| read_access, clk to dout (worst, ss_cold) | 5 ns | 2.641 ns | 2.770 ns | 3.348 ns |
+| read_access at tt | | 1.598 ns | 1.622 ns | 1.967 ns |
 | function, bit errors at five corners | 0 | 0 | 0 | 0 |
-| setup_time and hold_time, bit errors and wrong-row pulses in the window | 0 | 0 | 0 | 0 |
-| supply_current at tt | 250 uA | 173.9 uA | 176.1 uA | 220.4 uA |
-| standby_leakage at ff_hot (stretch) | 1 uA | 0.502 uA | 0.650 uA | 0.707 uA |
-| startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns | 2.031 ns |
-| array_crosstalk, bit errors | 0 | | 0 | 0 (CI run of 00b621c) |
+| setup_time and hold_time, bit errors and wrong-row pulses in the window | 0 | 0 | 0 | 0 (window at the pins) |
+| supply_current at tt | 250 uA | 173.9 uA | 176.1 uA | 216.5 uA |
+| standby_leakage at ff_hot (stretch) | 1 uA | 0.502 uA | 0.650 uA | 0.676 uA |
+| startup_clears (worst, ss_cold) | 4 ns | 1.587 ns | 1.684 ns | 2.059 ns |
+| array_crosstalk, bit errors | 0 | | 0 | 0 |
 
 The kit gates' junctions and in-cell wiring add 0.6 ns to the read at ss_cold, most of it in
 the row path (design notes, "Kit gates without their layouts"). They also took the output
@@ -211,25 +211,23 @@ replica's 32 drawn cells; the split between the two was not measured.
 The macro benches simulate the drawn core as Magic extracts it (capacitance only), and the
 benches of one column take the column extracted alone ("Drawn core" above says which sees
 which). Every bench takes the sky130_fd_sc_hd gates as Magic extracts them from the kit's cell
-layouts. The figures are from the signoff run of commit 417d4bb (`signoff run -j 5
-signoff/habsram16.toml` on a clean clone, 8 cores), which ended SIGNOFF PASS with its three
-planted faults caught, and doc/datasheet.md is generated from it (`make datasheet`). The four
-configurations of the drawn blocks, whose circuits did not change, passed with their two
-planted faults in the CI run of 00b621c.
+layouts. The figures are from the CI run of commit 259628e (`.ci/run` on a clean clone under
+`taskset -c 0,1`), which ended SIGNOFF PASS on all five configurations with their planted
+faults caught, and doc/datasheet.md is generated from it (`make datasheet`).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: bit errors at 50 MHz, checkerboards and solid words | 0 | 0 of 576 | tt | extracted core, extracted kit gates | met |
 | function: bit errors at every corner | 0 | 0 of 576 | all five | extracted core, extracted kit gates | met |
-| read_access: clk to dout, each dout on a dfxtp_1 D pin and 10 fF | 5 ns | 3.366 ns | ss_cold | extracted core, extracted kit gates | met |
+| read_access: clk to dout, each dout on a dfxtp_1 D pin and 10 fF | 5 ns | 3.348 ns | ss_cold | extracted core, extracted kit gates | met |
 | sense_margin: sigma of offset over split, 40 samples | 0.1667 | 0.00720 | snfp_cold | extracted column | met |
 | read_snm: worst aged cell, mean - 3 sigma, 40 samples | 60 mV | 152.6 mV | fnsp_hot | schematic cell | met |
 | write_margin: mean - 3 sigma, 40 samples | 150 mV | 588.3 mV | snfp_cold | schematic cell | met |
 | qcrit_fresh: tau 33 ps, worse state, farthest cell of the column | 4 fC | 29.1 fC | ss_cold | extracted column | met |
 | qcrit_aged_ratio: worst of 3 cases and 3 tau | 0.85 | 0.958 | snfp_cold | schematic cell | met |
-| supply_current: alternating write and read, 50 MHz, each write storing the word its row already holds and each read moving all 16 dout bits (writes that flip cells were not run) | 250 uA | 220.4 uA | tt | extracted core, extracted kit gates | met |
-| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.707 uA | ff_hot | extracted core, extracted kit gates | met |
-| model_access: model against a whole-macro read | 15% | 0.26% | ff_hot | model, extracted column and kit gates | met |
+| supply_current: alternating write and read, 50 MHz, each write storing the word its row already holds and each read moving all 16 dout bits (writes that flip cells were not run) | 250 uA | 216.5 uA | tt | extracted core, extracted kit gates | met |
+| standby_leakage (stretch): 125 C, ff, 1.98 V | 1 uA | 0.676 uA | ff_hot | extracted core, extracted kit gates | met |
+| model_access: model against a whole-macro read | 15% | 0.77% | ss_cold | model, extracted column and kit gates | met |
 | bist_bench: controller against the reference, disagreements | 0 | 0 | (RTL) | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | (RTL) | RTL | met |
 | bist_setup_slack: slow and fast Liberty, 5% derate, 50 MHz | 0 ns | 11.83 ns | slow Liberty | routed controller | met |
@@ -243,15 +241,18 @@ charge on the extracted column. The project's own rows all hold in the same run:
 | Row | Limit | Figure |
 |---|---|---|
 | aged_ratio_robust: aged ratio at every corner | 0.95 or more | 0.958 (snfp_cold) |
-| setup_time: bit errors with every input valid only in the stated window | 0 | 0 at every corner |
+| setup_time: bit errors with every input valid only in the stated window at the pins | 0 | 0 at every corner |
 | hold_time: wrong-row and deselected wordline pulses in the same stimulus | 0 | 0 at every corner |
+| window_pin_setup, window_pin_hold: widest setup and hold at the pins in macro_function | 0.2 and 0.5 ns | 0.185 ns (snfp_cold) and 0.481 ns (fnsp_hot) |
+| window_bit_errors, window_wrong_row, window_pin_setup and window_pin_hold at fnsp_cold: macro_window at the crossing | 0, 0, 0.2 and 0.5 ns | 0, 0, 0.175 and 0.489 ns |
+| the same four rows on two mismatch samples at ss_cold (_mismatch) | 0, 0, 0.2 and 0.5 ns | 0, 0, 0.179 and 0.486 ns |
 | wordline_once_per_edge, wordline_every_cycle | one pulse an active cycle | 1 and 1 |
 | no_wrong_row, idle_after_power_up | 0 | 0 and 0 |
 | aging_shift_covers_drop: pull-up current drop for 60 mV at ss_cold | 10% or more | 17.9% |
 | access_over_pull_up | 1 or more | 12.8 (ff_hot) |
-| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.93 to 2.03 ns, 0, 0 |
+| startup_clears, startup_no_extra_pulse, startup_bit_errors | 4 ns, 0, 0 | 0.93 to 2.06 ns, 0, 0 |
 | startup_bit_errors_tt, the row that fault_missing_read reruns | 0 | 0 |
-| model_access_drawn_gates: model against a read on the extracted kit gates, ss_cold | 15% | 0.13% |
+| model_access_drawn_gates: model against a read on the extracted kit gates, ss_cold | 15% | 0.77% |
 | read path budgets at ss_cold | see the model's table | all within 95% of their budgets |
 
 Read access at each corner, with each dout driving a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF
@@ -259,7 +260,7 @@ of wire (macro_function, the same run):
 
 | Corner | tt | ss_cold | ff_hot | fnsp_hot | snfp_cold |
 |---|---|---|---|---|---|
-| read_access (ns) | 1.970 | 3.366 | 1.513 | 2.400 | 2.509 |
+| read_access (ns) | 1.967 | 3.348 | 1.520 | 2.362 | 2.482 |
 
 The worst aged ratio comes from case 1a (one pull-up aged, its own node struck) at tau 90 ps at
 every corner: 0.960 at tt, 0.961 at ss_cold, 0.968 at ff_hot, 0.961 at fnsp_hot and 0.958 at
@@ -280,7 +281,7 @@ cell.
 The access times in CI are about 5% longer than the converged figure, because the macro
 benches keep ngspice's default truncation error to fit CI's time (design notes, "Time step of
 the macro benches"). model_check runs at a tight truncation error, and its whole-macro read
-at ss_cold takes 3.172 ns against macro_function's 3.366 ns in the same run. model_check's
+at ss_cold takes 3.198 ns against macro_function's 3.348 ns in the same run. model_check's
 read has 16 copies of the extracted column in place of the extracted array.
 
 Two recorded sweeps outside CI were run again on the circuits without the input buffers, with
@@ -301,10 +302,13 @@ The standby figure holds the kit gates' junction leakage as their extracted layo
 
 CI's time is over both of its aims, and both stand on `signoff/pending` (ci_time and ci_cpu),
 which CI prints. CI may run on a machine with two cores, where it must end within 90 minutes.
-The clean-clone run of commit 6f5c061 under `taskset -c 0,1` ended SIGNOFF PASS on all five
-configurations in 108.8 minutes and 215.2 CPU-minutes, with the same values.csv as the signoff
-run of 417d4bb. That is inside CI's 120 minutes and 19 over the 90-minute bar. The run of
-00b621c took 35.8 minutes and 207.4 CPU-minutes on 8 cores. Runs of one tree differ by up to 20% on this machine. The macro's configuration sets
+The clean-clone run of commit 259628e under `taskset -c 0,1` ended SIGNOFF PASS on all five
+configurations in 155.9 minutes and 308.6 CPU-minutes, over CI's 120 minutes and the 90-minute
+bar. Other simulations (the setup and hold searches, the crossings and the power sweep) ran on
+the machine's other six cores for most of it, so its times are not a clean measure; the run of
+6f5c061, before macro_window and the placement of the sources, took 108.8 minutes and 215.2
+CPU-minutes alone. Runs of one tree differ by up to 20% on
+this machine. The macro's configuration sets
 the length. A whole-macro run holds 3.46 to 3.53 GiB, nearly all of it in the kit's expanded
 transistor subcircuits, so only five such runs fit in memory at once on 8 cores beside the
 array's bench (design notes, "Memory of a
@@ -335,27 +339,28 @@ critical charge of the state it holds, and prints what it did.
 The model_check bench makes its own parameters at each corner. The row path, the self-timed
 path and the column with the output stage behind it each run in a deck of their own, on the
 extracted column and with the kit gates extracted from their layouts, with their real load
-(figures from the signoff run of 417d4bb):
+(figures from the CI run of 259628e):
 
 | Block | Deck | Budget | ss_cold |
 |---|---|---|---|
-| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 2.026 ns |
-| clk pin to dummy wordline | the same deck | 2.2 ns | 2.071 ns |
+| clk pin to wordline | control, decoder, 16 wordline drivers, 16 columns, replica as wl_enable's load | 2.2 ns | 2.021 ns |
+| clk pin to dummy wordline | the same deck | 2.2 ns | 2.068 ns |
 | dummy wordline to trip | replica timer, control's sense gate, 16 columns reading a row | 0.2 ns | 0.167 ns |
 | trip to sense_enable | the same deck | 0.6 ns | 0.344 ns |
-| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.085 ns |
-| sense output to dout | output gates, latches and inverters in the same deck, behind the real sense outputs | 0.6 ns | 0.510 ns |
+| sense_enable to sense output | 16 columns reading their farthest cell, sense_enable placed at the composed delay after the wordline | 0.3 ns | 0.088 ns |
+| sense output to dout | output gates, latches and inverters in the same deck, behind the real sense outputs | 0.6 ns | 0.506 ns |
 
 The access time is the dummy wordline path plus the worse of the two states' sense and dout
 edges. The critical charges come from the Qcrit search on the column's farthest cell. The bench
 writes the parameter file in its run folder, runs the model in Icarus (tb/model_access_tb.sv),
 and compares the model's access with an independent read of the whole macro, whose kit gates
-are extracted too. In the signoff run of 417d4bb the model was within 0.03% (tt) to 0.26%
-(ff_hot; ss_cold 3.176 against 3.172 ns) of the macro, and the cell's critical charge was 29.19
+are extracted too. In the CI run of 259628e the model was within 0.05% (tt) to 0.77%
+(ss_cold, 3.173 against 3.198 ns) of the macro, and the cell's critical charge was 29.19
 and 29.13 fC for q = 1 and q = 0 at ss_cold. Project rows hold each block to its budget at
 ss_cold. The two clk paths keep 6% (dummy wordline) and 8% (wordline) of their budget there,
-and every other block at least 15%. At ff_hot the sense latch settles before sense_enable reaches 50%, so the sense
-delay is -0.002 ns there, and the composition still holds within 0.26%. The replica timer and column_sense's other columns carry the
+and every other block at least 15%. At ff_hot the sense latch settles before sense_enable
+reaches 50%, so the sense delay is -0.0004 ns there, and the composition still holds within
+0.48%. The replica timer and column_sense's other columns carry the
 drawn column's wire as `make wire-loads` gives it (14.5 fF of bitline and 1.40 fF of wordline a
 column at tt). The planted fault fault_model_figure gives control a clkinv_2 for the
 sense_enable driver, and trip to sense_enable then takes 0.823 ns at ss_cold in the same run.
