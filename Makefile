@@ -126,8 +126,8 @@ check: layout
 # A whole-macro run holds about 3.5 GiB (macro_function and macro_window, which also save the
 # input pins), so the macro's configuration runs no more benches at once than the memory takes,
 # with room for the array's bench beside them. Ten whole-macro runs at once filled a 23 GiB
-# machine and the kernel stopped three of them, and six beside other simulations lost one. The column's and the
-# replica timer's configurations are small and take two cores each. The array's bench holds
+# machine and the kernel stopped three of them, and six beside other simulations lost one. The
+# column's and the replica timer's configurations are small and take two cores each. The array's bench holds
 # 2.0 GiB, so its configuration runs one bench at a time beside them.
 MACRO_RUN_GIB := 4.0
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // $(MACRO_RUN_GIB)))))")

@@ -9,7 +9,7 @@ cclk_buf clk_buf vss 10f
 * input flops
 * Each pin goes straight to its flop's D. The flops clock 0.17 to 0.37 ns after the clk pin through
 * the clock buffer, which the hold at the pins pays, and a gate ahead of D would add its delay to
-* the setup: a buf_2 there needed 0.25 ns of setup at the fnsp_cold crossing.
+* the setup: with a buf_2 there a flop needed 0.10 to 0.15 ns of setup at fnsp_cold, without it none.
 * The address flops are the _2 size because their outputs feed the predecoders on the critical path.
 xwe_flop clk_buf we vss vss vdd vdd we_q sky130_fd_sc_hd__dfxtp_1
 xaddr3_flop clk_buf addr3 vss vss vdd vdd row_addr3 sky130_fd_sc_hd__dfxtp_2
